@@ -1,0 +1,33 @@
+# Megref build
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all gmid decode trim-network test signoff clean
+.PHONY: startup-samples startup-variants tc-codes switch-op iq-hot trim-params
+
+all: gmid decode trim-network
+
+# gm/ID tables for sizing
+gmid: build/gmid/.done
+build/gmid/.done: tools/gmid.py
+	$(PYTHON) tools/gmid.py --out build/gmid
+	touch $@
+
+# trim decoder, synthesised to the kit's cells
+decode: build/decode/trim_decode.spice
+build/decode/trim_decode.spice: rtl/trim_decode.sv tools/synth_decode.sh tools/decode_spice.py
+	sh tools/synth_decode.sh
+
+# trim network, typed out by its generator and committed
+trim-network: spice/trim_network.spice
+spice/trim_network.spice: tools/gen_trim_network.py
+	$(PYTHON) tools/gen_trim_network.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/megref.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,127 @@
+"""ngspice runs for the megref command benches."""
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CELL_LIBRARY = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+OUTPUTS = ("isrc0", "isrc1", "isnk0", "isnk1")
+TIMEOUT_S = 600
+
+
+class BenchError(RuntimeError):
+    """A simulation that did not give its results."""
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"environment lacks {', '.join(missing)}; run this bench through signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def circuit(env):
+    """The same circuit for every run of one sample, so that every run sees the same mismatch draw."""
+    return f"""* megref with its outputs held by voltage sources
+.include {env['SIGNOFF_HEADER']}
+.include {CELL_LIBRARY}
+.include {env['SIGNOFF_NETLIST']}
+.include {ROOT}/spice/megref_core.spice
+.include {ROOT}/spice/megref.spice
+.include {ROOT}/build/decode/trim_decode.spice
+
+vsup vdd 0 1.8
+vt0 d0 0 0
+vt1 d1 0 0
+vt2 d2 0 0
+vt3 d3 0 0
+vt4 d4 0 0
+vt5 d5 0 1.8
+rt0 d0 trim0 1k
+rt1 d1 trim1 1k
+rt2 d2 trim2 1k
+rt3 d3 trim3 1k
+rt4 d4 trim4 1k
+rt5 d5 trim5 1k
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref
+vo_isrc0 isrc0 0 0.9
+vo_isrc1 isrc1 0 0.9
+vo_isnk0 isnk0 0 0.9
+vo_isnk1 isnk1 0 0.9
+.nodeset v(xdut.xbody.a)=0.68 v(xdut.vgp)=1.05 v(xdut.xbody.rtop)=0.75
+"""
+
+
+def control_point(label, temp, supply, code, output_voltage):
+    """Control lines for one operating point; prints a RESULT line per output and the release check."""
+    bits = [(code >> bit) & 1 for bit in range(6)]
+    lines = [f"set temp = {temp}", f"alter vsup dc = {supply}"]
+    lines += [f"alter vt{bit} dc = {supply * value}" for bit, value in enumerate(bits)]
+    lines += [f"alter vo_{name} dc = {output_voltage}" for name in OUTPUTS]
+    lines.append("op")
+    lines.append(f"let engage = v(xdut.xbody.xstartup.engage)")
+    lines.append(f"echo \"RESULT {label} engage $&engage\"")
+    lines.append("let current = i(vo_isrc0)")
+    lines.append(f"echo \"RESULT {label} isrc0 $&current\"")
+    lines.append("let current = i(vo_isrc1)")
+    lines.append(f"echo \"RESULT {label} isrc1 $&current\"")
+    lines.append("let current = -i(vo_isnk0)")
+    lines.append(f"echo \"RESULT {label} isnk0 $&current\"")
+    lines.append("let current = -i(vo_isnk1)")
+    lines.append(f"echo \"RESULT {label} isnk1 $&current\"")
+    return lines
+
+
+def simulate(env, name, points):
+    """Run one deck of operating points; returns {label: {quantity: value}}."""
+    control = ["set num_threads=1", "let engage = 0", "let current = 0"]
+    for point in points:
+        control += control_point(*point)
+    deck = f"megref {name}\n" + circuit(env) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"bench: running {path.name} with {len(points)} operating points", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{path.name} ran past {TIMEOUT_S} s") from None
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode} on {path.name}; see {name}.log")
+    return parse_results(result.stdout, [point[0] for point in points], name)
+
+
+def parse_results(text, labels, name="run"):
+    results = {}
+    for line in text.splitlines():
+        if not line.startswith("RESULT "):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise BenchError(f"{name}: unreadable result line {line!r}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise BenchError(f"{name}: unreadable value in {line!r}") from None
+        results.setdefault(fields[1], {})[fields[2]] = value
+    for label in labels:
+        found = results.get(label, {})
+        missing = [quantity for quantity in ("engage",) + OUTPUTS if quantity not in found]
+        if missing:
+            raise BenchError(f"{name}: point {label} gave no {', '.join(missing)}")
+    return results
+
+
+def released(point):
+    """The start-up has let go and the core runs well above its zero state."""
+    return point["engage"] < 0.1 and point["isrc0"] > 5e-6
+
+
+def fail(message):
+    print(f"bench: {message}", file=sys.stderr)
+    sys.exit(1)

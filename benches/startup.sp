@@ -1,0 +1,97 @@
+megref startup: 10 us supply ramp at codes 0 and 63
+.include ../spice/megref_core.spice
+.include ../spice/megref.spice
+.include ../build/decode/trim_decode.spice
+.include fixture.spice
+
+* supply ramps from zero in 10 us; its DC value serves the reference operating point
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vload vload 0 {vdd}
+
+* trim pins follow the supply: code 0 while sw is low, code 63 while it is high
+vsw sw 0 0
+xdrive vdd 0 sw trim0 trim1 trim2 trim3 trim4 trim5 trim_drive from=0 to=63
+
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref
+vm_src0 isrc0 s0 0
+vm_src1 isrc1 s1 0
+vm_snk0 k0 isnk0 0
+vm_snk1 k1 isnk1 0
+xload s0 s1 k0 k1 vload 0 output_loads
+
+* guide the reference operating point to the working state, away from the zero state
+.nodeset v(xdut.xbody.a)=0.68 v(xdut.vgp)={vdd-0.75} v(xdut.xbody.rtop)=0.75
+
+.control
+set num_threads=1
+let t99 = vector(2)
+let state_err = vector(2)
+let peak = vector(2)
+let final = vector(4)
+let reference = vector(4)
+let output = 0
+let run = 0
+let worst = 0
+let last = 0
+let late = 0
+let error = 0
+
+while run < 2
+  alter vsw dc = run
+
+  * reference: the working operating point at this code
+  op
+  let reference[0] = i(vm_src0)
+  let reference[1] = i(vm_src1)
+  let reference[2] = i(vm_snk0)
+  let reference[3] = i(vm_snk1)
+
+  * power-up from zero
+  tran 20n 40u
+  let final[0] = i(vm_src0)[length(time) - 1]
+  let final[1] = i(vm_src1)[length(time) - 1]
+  let final[2] = i(vm_snk0)[length(time) - 1]
+  let final[3] = i(vm_snk1)[length(time) - 1]
+  let peak[run] = -vecmin(i(vsup))
+
+  * last time any output lies outside 1 % of its final value
+  let late = 0
+  let last = vecmax(time * (abs(i(vm_src0) - final[0]) > 0.01 * abs(final[0])))
+  let late = last
+  let last = vecmax(time * (abs(i(vm_src1) - final[1]) > 0.01 * abs(final[1])))
+  if last > late
+    let late = last
+  end
+  let last = vecmax(time * (abs(i(vm_snk0) - final[2]) > 0.01 * abs(final[2])))
+  if last > late
+    let late = last
+  end
+  let last = vecmax(time * (abs(i(vm_snk1) - final[3]) > 0.01 * abs(final[3])))
+  if last > late
+    let late = last
+  end
+  let t99[run] = late
+
+  * final state against the working operating point
+  let worst = 0
+  let output = 0
+  while output < 4
+    let error = 100 * abs(final[output] / reference[output] - 1)
+    if error > worst
+      let worst = error
+    end
+    let output = output + 1
+  end
+  let state_err[run] = worst
+  echo "code run $&run: t99 $&late s, final against operating point $&worst %, peak supply $&peak[run] A"
+  let run = run + 1
+end
+
+let t99_us = 1e6 * vecmax(t99)
+let state_err_pct = vecmax(state_err)
+let peak_ua = 1e6 * vecmax(peak)
+echo "t99_us = $&t99_us"
+echo "state_err_pct = $&state_err_pct"
+echo "peak_supply_ua = $&peak_ua"
+.endc
+.end

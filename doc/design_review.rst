@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and worked
+concrete cases through it by hand. A second review of the plan followed, also by reading alone. Every
+finding that held is listed below with the case that fails, its severity, the fix, and the test or run
+that covers it in this project. Figures quoted as covered come from the runs named; a run marked
+"outside CI" is a ``make`` target whose result is recorded under ``doc/notes/``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - ss, −40 °C, 1.62 V: a pfet_01v8 mirror needs about 1.17 V of gate drive, so vgp falls to about
+       0.35 V, below the OTA's output floor, and the loop can't regulate.
+     - blocks accuracy, line, startup
+     - Every device on vgp is pfet_01v8_lvt; vgp sits near 0.8 V at ss, −40 °C, 1.62 V.
+     - line and loop benches print ``vgp_v`` and ``ota_vds_v`` at −40 °C.
+   * - DR2
+     - Output devices hung on vgp put 10 to 36 pF there, and start-up takes 24 to 48 µs.
+     - real risk to startup
+     - The distribution has its own diode references; vgp carries the core pair, its cascodes and
+       three small copies. Its total capacitance is noted in ``core_mirror``.
+     - startup bench prints ``t99_us`` and the peak supply current at three temperatures per corner.
+   * - DR3
+     - ss, −40 °C, a sink in a 3σ sample: two mirror pairs away from the trimmed isrc0, the stack
+       reached 5.1 to 6.3 %.
+     - real risk to accuracy
+     - Each mirror pair of the distribution is sized for σ 0.35 %, the nMOS copy and pMOS reference
+       run at 10 µA with output-size devices.
+     - accuracy bench, 30 samples at each corner, prints each output's worst error at −40 °C.
+   * - DR4
+     - ss, −40 °C, codes 0 and 63: the low-current band where only the OTA offset sets the loop's
+       direction reaches 46 % of a code's current, so no fixed release current serves every code.
+     - real risk to trim and startup
+     - The start-up releases when Q1 carries a set share of branch A, compared with a pnp copy.
+     - startup bench at codes 0 and 63; ``make startup-samples`` at ss_cold (outside CI).
+   * - DR5
+     - ss, −40 °C: a cascode bias fed through the cascodes it sets has a zero state of its own.
+     - real risk to every row at ss_cold
+     - The cascode biases start from resistors; the start-up also pulls vbpc; its sense copy is
+       uncascoded.
+     - every operating-point bench prints ``released``; ``make startup-variants`` runs a 1 ms ramp and
+       a 2 µs dip to 0.5 V at ss_cold (outside CI).
+   * - DR6
+     - ss, −40 °C, codes 31 to 32 and 0 to 1 with binary R2 segments: switches hand over and the
+       steps leave 0.4 to 1.6 %.
+     - real risk to trim steps
+     - R2a and R2b are each selected one of 64 by an nMOS to vss, exactly one switch in each path.
+     - trim bench prints every step at each corner into its log.
+   * - DR7
+     - Trimmed codes far from the middle: R1's head share moved with the code and tilted the output by
+       ±17 ppm/°C.
+     - real risk to accuracy
+     - R1, R2a and R2b are uniform strings of identical units, so the head share is the same at
+       every code.
+     - ``make tc-codes`` runs tc with the code forced to 8, 32 and 49 (outside CI).
+   * - DR8
+     - ss, −40 °C: connect switches sized at typical reach 4 to 5 % of R2 and load the bus.
+     - real risk to accuracy and loop_pm
+     - Connect switches and R2a's matching switch are sized for at most 1 % of R2 over corners.
+     - ``make switch-op`` prints switch resistance and the R2a/R2b current ratio at codes 0, 32 and
+       63 (outside CI); loop bench at −40 °C.
+   * - DR9
+     - A pure 1/R prediction errs by up to 0.45 % because VEB moves with the current.
+     - minor
+     - The trim procedure predicts with the VEB term and the connect switch.
+     - ``tests/test_trim.py``.
+   * - DR10
+     - The untrimmed spread needed about −20 % of range below code 32.
+     - minor
+     - x = 1/74: steps 0.73 to 1.35 %, range −23.4 % to +41.9 % around code 32.
+     - trim bench prints the range at every corner; accuracy prints the chosen code.
+   * - DR11
+     - ff, 85 °C: each 0.1 µA that the start-up draws from vgp moves the output by about 10 %.
+     - minor
+     - The released start-up's pull-downs are standard-Vth, long devices with their gates at vss.
+     - ``make iq-hot`` prints the pull-down's leakage at ff, 85 °C (outside CI).
+   * - DR12
+     - iq at tt: sink loads on the IP's own supply add about 20 µA; the OTA tail diode was missing.
+     - minor
+     - Sink loads sit on a supply of their own in every bench; the tail diode is in the budget.
+     - iq bench.
+   * - DR13
+     - CI on 2 cores ran 56 to 95 minutes.
+     - real risk to CI time
+     - Accuracy and tc are operating points from one header; transients stay at 40 µs.
+     - the wall time of the whole CI run, recorded in ``doc/notes/ci-time.md``.
+   * - DR14
+     - The body's tc2 sets a box TC floor of about 52 ppm/°C.
+     - minor
+     - The R2/R1 ratio is set from simulation for the smallest box TC at typical.
+     - tc bench.

@@ -1,0 +1,1 @@
+"""Megref production and characterisation code."""
