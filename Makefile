@@ -31,3 +31,11 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# trim prediction parameters and 64-code tables, committed
+trim-params: all
+	$(PYTHON) tools/trim_params.py
+
+# runs outside CI for the design review's findings
+startup-samples startup-variants tc-codes switch-op iq-hot: all
+	$(PYTHON) tools/review_runs.py $@

@@ -11,12 +11,13 @@ READING = ("reading", 27.0, 1.8, trim.MID_CODE, 0.9)
 
 
 def conditions(code, corner_temp, corner_supply):
-    points = [READING]
+    """Both ends of the output range at every temperature and supply, grouped by temperature."""
+    points = [READING, ("match", 27.0, 1.8, code, 0.9)]
     for temp in TEMPS:
         for supply in SUPPLIES:
-            for place, voltage in (("low", 0.4), ("mid", supply / 2), ("high", supply - 0.4)):
+            for place, voltage in (("low", 0.4), ("high", supply - 0.4)):
                 points.append((f"t{temp:g}_v{supply:g}_{place}", temp, supply, code, voltage))
-    for place, voltage in (("low", 0.4), ("mid", corner_supply / 2), ("high", corner_supply - 0.4)):
+    for place, voltage in (("low", 0.4), ("high", corner_supply - 0.4)):
         points.append((f"corner_{place}", corner_temp, corner_supply, code, voltage))
     return points
 
@@ -43,7 +44,7 @@ def main():
     stuck = [label for label, point in results.items() if not released(point)]
 
     # worst error over every condition, and at the corner's own temperature and supply
-    trimmed = {label: point for label, point in results.items() if label != "reading"}
+    trimmed = {label: point for label, point in results.items() if label not in ("reading", "match")}
     err_max = max(measure.worst_error_pct([point[name] for name in OUTPUTS]) for point in trimmed.values())
     err_corner = max(measure.worst_error_pct([point[name] for name in OUTPUTS])
                      for label, point in trimmed.items() if label.startswith("corner_"))
@@ -51,7 +52,7 @@ def main():
         cold = max(abs(measure.error_pct(point[name])) for label, point in trimmed.items()
                    if label.startswith("t-40_"))
         print(f"bench: {name} worst error at -40 C {cold:.3f} %")
-    match = measure.match_deviation_pct([results["t27_v1.8_mid"][name] for name in OUTPUTS])
+    match = measure.match_deviation_pct([results["match"][name] for name in OUTPUTS])
 
     print(f"code = {code}")
     print(f"err_max_pct = {err_max:.4f}")

@@ -42,7 +42,7 @@ let vgp_low = 0
 let ota_vds_low = 0
 
 * code 32 at both ends of the supply range
-while run < 2
+while run lt 2
   let level = supply[run]
   alter vsup dc = level
   alter vload dc = level
@@ -56,7 +56,7 @@ while run < 2
   let vgp = v(xdut.vgp)
   let ota_vds = v(xdut.vgp) - level
   echo "at $&level V: vgp $&vgp V, OTA output device VDS $&ota_vds V"
-  if run = 0
+  if run eq 0
     let vgp_low = vgp
     let ota_vds_low = ota_vds
   end
@@ -66,19 +66,19 @@ end
 * worst output's change per volt, over 10 uA
 let sens = 0
 let output = 0
-while output < 4
+while output lt 4
   let change = 100 * abs(current[4 + output] - current[output]) / 10u / 0.36
-  if change > sens
+  if change gt sens
     let sens = change
   end
   let output = output + 1
 end
 
 let released = 1
-if vecmax(engaged) > 0.1
+if vecmax(engaged) gt 0.1
   let released = 0
 end
-if current[0] < 5u
+if current[0] lt 5u
   let released = 0
 end
 echo "vgp_v = $&vgp_low"

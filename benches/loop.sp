@@ -32,14 +32,14 @@ xload s0 s1 k0 k1 vload 0 output_loads
 set num_threads=1
 op
 let released = 1
-if v(xdut.xstartup.engage) > 0.1
+if v(xdut.xstartup.engage) gt 0.1
   let released = 0
 end
-if i(vm_src0) < 5u
+if i(vm_src0) lt 5u
   let released = 0
 end
 let vgp_v = v(vgp)
-let ota_vds_v = v(vgp) - {vdd}
+let ota_vds_v = v(vgp) - v(vdd)
 echo "vgp_v = $&vgp_v"
 echo "ota_vds_v = $&ota_vds_v"
 echo "released = $&released"

@@ -9,6 +9,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CELL_LIBRARY = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 OUTPUTS = ("isrc0", "isrc1", "isnk0", "isnk1")
 TIMEOUT_S = 600
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 
 class BenchError(RuntimeError):
@@ -21,6 +22,40 @@ def environment():
     if missing:
         raise BenchError(f"environment lacks {', '.join(missing)}; run this bench through signoff")
     return {name: os.environ[name] for name in names}
+
+
+CORNERS = {
+    "tt": ("tt", "nom", "typical", 27.0, 1.8),
+    "ss_cold": ("ss", "high", "high", -40.0, 1.62),
+    "ff_hot": ("ff", "low", "low", 85.0, 1.98),
+}
+BLOCKS = ("pnp_array", "core_ota", "core_mirror", "trim_network", "startup", "distribution")
+
+
+def local_environment(corner, folder, seed=None):
+    """Header and block netlist for runs outside signoff, such as make targets and tools."""
+    process, res, rescap, temp, supply = CORNERS[corner]
+    models = f"{PDK_ROOT}/sky130A/libs.tech/combined"
+    cap = "nom" if res == "nom" else res
+    lines = [f"* {corner}",
+             f".param MC_MM_SWITCH={0 if seed is None else 1}",
+             ".param MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines += [f".include {models}/continuous/{name}.spice" for name in (
+        f"parameters_fet_{process}", f"parameters_res_{res}", f"parameters_cap_{cap}", "models_global",
+        "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+    lines += [f".include {models}/corners/{process}.spice",
+              f".include {models}/corners/{process}/specialized_cells.spice",
+              f".include {models}/rescap/res_{rescap}__cap_{rescap}.spice",
+              f".include {models}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+              f".option seed={seed or 1}", f".temp {temp:g}", f".param vdd={supply}"]
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS))
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_TEMP": f"{temp:g}", "SIGNOFF_VDD": f"{supply}"}
 
 
 def circuit(env):
@@ -52,6 +87,7 @@ vo_isrc1 isrc1 0 0.9
 vo_isnk0 isnk0 0 0.9
 vo_isnk1 isnk1 0 0.9
 .nodeset v(xdut.xbody.a)=0.68 v(xdut.vgp)=1.05 v(xdut.xbody.rtop)=0.75
+.options klu
 """
 
 
@@ -62,8 +98,10 @@ def control_point(label, temp, supply, code, output_voltage):
     lines += [f"alter vt{bit} dc = {supply * value}" for bit, value in enumerate(bits)]
     lines += [f"alter vo_{name} dc = {output_voltage}" for name in OUTPUTS]
     lines.append("op")
-    lines.append(f"let engage = v(xdut.xbody.xstartup.engage)")
+    lines.append("let engage = v(xdut.xbody.xstartup.engage)")
     lines.append(f"echo \"RESULT {label} engage $&engage\"")
+    lines.append("let node = v(xdut.xbody.a)")
+    lines.append(f"echo \"RESULT {label} va $&node\"")
     lines.append("let current = i(vo_isrc0)")
     lines.append(f"echo \"RESULT {label} isrc0 $&current\"")
     lines.append("let current = i(vo_isrc1)")
@@ -77,13 +115,16 @@ def control_point(label, temp, supply, code, output_voltage):
 
 def simulate(env, name, points):
     """Run one deck of operating points; returns {label: {quantity: value}}."""
-    control = ["set num_threads=1", "let engage = 0", "let current = 0"]
+    control = [ "let engage = 0", "let current = 0", "let node = 0"]
     for point in points:
         control += control_point(*point)
-    deck = f"megref {name}\n" + circuit(env) + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    deck = f"megref {name}\n" + circuit(env) + ".control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     path = folder / f"{name}.sp"
     path.write_text(deck)
+
+    # read the netlist as the sign-off decks do; ngspice's own mode takes ten times longer on it
+    (folder / ".spiceinit").write_text(SPICEINIT)
     print(f"bench: running {path.name} with {len(points)} operating points", flush=True)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,

@@ -35,8 +35,9 @@ let worst = 0
 let last = 0
 let late = 0
 let error = 0
+let top = 0
 
-while run < 2
+while run lt 2
   alter vsw dc = run
 
   * reference: the working operating point at this code
@@ -52,22 +53,23 @@ while run < 2
   let final[1] = i(vm_src1)[length(time) - 1]
   let final[2] = i(vm_snk0)[length(time) - 1]
   let final[3] = i(vm_snk1)[length(time) - 1]
-  let peak[run] = -vecmin(i(vsup))
+  let top = -vecmin(i(vsup))
+  let peak[run] = top
 
   * last time any output lies outside 1 % of its final value
   let late = 0
-  let last = vecmax(time * (abs(i(vm_src0) - final[0]) > 0.01 * abs(final[0])))
+  let last = vecmax(time * (abs(i(vm_src0) - final[0]) gt 0.01 * abs(final[0])))
   let late = last
-  let last = vecmax(time * (abs(i(vm_src1) - final[1]) > 0.01 * abs(final[1])))
-  if last > late
+  let last = vecmax(time * (abs(i(vm_src1) - final[1]) gt 0.01 * abs(final[1])))
+  if last gt late
     let late = last
   end
-  let last = vecmax(time * (abs(i(vm_snk0) - final[2]) > 0.01 * abs(final[2])))
-  if last > late
+  let last = vecmax(time * (abs(i(vm_snk0) - final[2]) gt 0.01 * abs(final[2])))
+  if last gt late
     let late = last
   end
-  let last = vecmax(time * (abs(i(vm_snk1) - final[3]) > 0.01 * abs(final[3])))
-  if last > late
+  let last = vecmax(time * (abs(i(vm_snk1) - final[3]) gt 0.01 * abs(final[3])))
+  if last gt late
     let late = last
   end
   let t99[run] = late
@@ -75,15 +77,15 @@ while run < 2
   * final state against the working operating point
   let worst = 0
   let output = 0
-  while output < 4
+  while output lt 4
     let error = 100 * abs(final[output] / reference[output] - 1)
-    if error > worst
+    if error gt worst
       let worst = error
     end
     let output = output + 1
   end
   let state_err[run] = worst
-  echo "code run $&run: t99 $&late s, final against operating point $&worst %, peak supply $&peak[run] A"
+  echo "code run $&run: t99 $&late s, final against operating point $&worst %, peak supply $&top A"
   let run = run + 1
 end
 

@@ -5,7 +5,7 @@ from megref import trim
 from benches import measure
 from benches.run import OUTPUTS, BenchError, environment, fail, released, simulate
 
-TEMPS = [float(temp) for temp in range(-40, 90, 5)]
+TEMPS = sorted([float(temp) for temp in range(-40, 90, 5)] + [27.0])
 READING = ("reading", 27.0, 1.8, trim.MID_CODE, 0.9)
 
 

@@ -30,7 +30,7 @@ xload s0 s1 k0 k1 vload 0 output_loads
 
 .control
 set num_threads=1
-let level = {vdd}
+let level = @vsup[dc]
 let current = vector(256)
 let engaged = vector(64)
 let code = 0
@@ -47,7 +47,7 @@ let released = 1
 let isrc0_mid_ua = 0
 
 * operating point at every code
-while code < 64
+while code lt 64
   alter vt0 dc = level * (code - 2 * floor(code / 2))
   alter vt1 dc = level * (floor(code / 2) - 2 * floor(code / 4))
   alter vt2 dc = level * (floor(code / 4) - 2 * floor(code / 8))
@@ -64,16 +64,16 @@ while code < 64
 end
 
 * steps between adjacent codes, every output
-while output < 4
+while output lt 4
   let base = 64 * output
   let code = 0
-  while code < 63
+  while code lt 63
     let step = 100 * (current[base + code + 1] / current[base + code] - 1)
     echo "step output $&output code $&code to next: $&step %"
-    if step < step_min
+    if step lt step_min
       let step_min = step
     end
-    if step > step_max
+    if step gt step_max
       let step_max = step
     end
     let code = code + 1
@@ -81,17 +81,17 @@ while output < 4
   let up = 100 * (current[base + 63] / current[base + 32] - 1)
   let down = 100 * (1 - current[base] / current[base + 32])
   echo "range output $&output: up $&up % down $&down %"
-  if up < range_up
+  if up lt range_up
     let range_up = up
   end
-  if down < range_down
+  if down lt range_down
     let range_down = down
   end
   let output = output + 1
 end
 
 * start-up released at every code
-if vecmax(engaged) > 0.1
+if vecmax(engaged) gt 0.1
   let released = 0
 end
 

@@ -8,10 +8,11 @@ FIXED_UNITS = 74
 UNITS = FIXED_UNITS + CODES - 1
 
 # unit resistors
-R1_UNIT = {"w": 2.85, "l": 2.69}
-R1_REASON = "450 ohm (115 head, 335 body), w 2.85 keeps the head share at 26 % and its mismatch small"
-R2_UNIT = {"w": 0.69, "l": 13.53}
-R2_REASON = "6.9 kohm (409 head, 6.49 k body), w 0.69 for R2a to R2b matching"
+R1_UNIT = {"w": 2.85, "l": 2.85}
+R1_REASON = "468 ohm (115 head, 353 body), w 2.85 keeps the head share at 25 % and its mismatch small"
+R2_UNIT = {"w": 0.69, "l": 13.13}
+R2_REASON = ("6.71 kohm (409 head, 6.30 k body), w 0.69 for R2a to R2b matching. "
+             "R2/R1 = 14.3 puts the peak of the current near 25 C, for the smallest box TC")
 
 # switches
 CONNECT_P = {"w": 4.0, "l": 0.35}
@@ -113,6 +114,12 @@ def netlist():
         lines.append(mos(f"tapb{k}", f"r2b_{r2_node}", f"sel{k}", "vss", "vss", "nfet_01v8", TAP))
         lines.append("")
 
+    # estimated wire loads
+    lines.append("* estimated wire loads")
+    lines.append("* The sense and connect buses each run past the 64 slices, about 400 um of metal 2.")
+    lines.append("cw_sense sense vss 50f")
+    lines.append("cw_connect connect vss 50f")
+    lines.append("")
     lines.append(".ends trim_network")
     return "\n".join(lines) + "\n"
 
