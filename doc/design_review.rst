@@ -100,3 +100,45 @@ First review
      - minor
      - The R2/R1 ratio is set from simulation for the smallest box TC at typical.
      - tc bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - ss, −40 °C, 1.62 V, code 0: a start-up that lets go early leaves the core flat in its
+       low-current band, and a t99 measured against each output's own final value still passes.
+     - real risk to startup
+     - The startup bench also compares each output's final value with the working operating point
+       at the same code, supply and temperature.
+     - startup bench, project row ``startup_state`` (at most 1 %).
+   * - SR2
+     - −40 °C: releasing at a quarter share left 11 mV between node a and the sense pnp, against a
+       comparator offset σ of about 4 mV.
+     - real risk to startup and accuracy
+     - The start-up releases when Q1 carries 1/16 of branch A (a quarter-branch copy into four pnp
+       units), which leaves 34 to 66 mV.
+     - startup bench; ``make startup-samples`` (outside CI).
+   * - SR3
+     - ss, 85 °C: a pMOS connect switch with its gate at vss has VSG near VEB (0.57 V) below |Vth|
+       and eight times its cold resistance.
+     - real risk to accuracy
+     - Every sense and connect switch, and R2a's matching switch, is a transmission gate with an
+       nfet_01v8_lvt on the true select.
+     - ``make switch-op`` (outside CI); accuracy bench at ff_hot.
+   * - SR4
+     - The accuracy row could close on the schematic core, so no trimmed figure would include the
+       drawn core's wiring.
+     - real risk to accuracy
+     - Not built yet. Once the core is drawn, the accuracy command extracts megref_core from the
+       generated layout with wiring resistance and simulates megref with that netlist; until then the
+       accuracy row stays on the pending list.
+     - ``signoff/pending``.

@@ -1,5 +1,6 @@
 """Tests of the trim procedure."""
 import math
+import pathlib
 
 import pytest
 
@@ -92,3 +93,19 @@ def test_command_line(capsys):
     assert capsys.readouterr().out.strip().isdigit()
     assert trim.main(["garbage"]) == 2
     assert "not a number" in capsys.readouterr().err
+
+
+def read_table(corner):
+    path = pathlib.Path(__file__).parent / "cases" / f"trim_table_{corner}.csv"
+    rows = [line.split(",") for line in path.read_text().splitlines() if line and line[0].isdigit()]
+    assert [int(row[0]) for row in rows] == list(range(64)), f"{path.name} lacks codes"
+    return [float(row[1]) for row in rows]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_prediction_against_simulated_tables(corner):
+    # 64-code tables from the schematic at 27 C and 1.8 V, written by tools/trim_params.py
+    measured = read_table(corner)
+    predicted = trim.predict(measured[trim.MID_CODE], trim.load_params())
+    worst = max(abs(guess / actual - 1) for guess, actual in zip(predicted, measured))
+    assert worst < 0.001

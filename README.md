@@ -82,3 +82,10 @@ missing, not a number, not positive, or outside the trim range is refused with a
 |---|---|
 | `make gmid` | gm/ID tables of the four MOS types used, at −40, 27 and 85 °C (also part of `make`) |
 | `make trim-params` | the 64-code tables and the trim procedure's fit |
+| `make startup-samples` | the startup bench at ss_cold with 30 mismatch samples, codes 0 and 63 |
+| `make startup-variants` | start-up at ss_cold from a 1 ms ramp and through a 2 µs dip to 0.5 V |
+| `make tc-codes` | the tc bench at tt with the code forced to 8, 32 and 49 |
+| `make switch-op` | connect-switch resistance and the R2a/R2b current balance at ss_cold, codes 0, 32 and 63 |
+| `make iq-hot` | the released start-up's current into vgp at ff, 85 °C |
+
+Their latest results are recorded in `doc/notes/review-runs.md`.
