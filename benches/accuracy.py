@@ -48,16 +48,17 @@ def main():
     err_max = max(measure.worst_error_pct([point[name] for name in OUTPUTS]) for point in trimmed.values())
     err_corner = max(measure.worst_error_pct([point[name] for name in OUTPUTS])
                      for label, point in trimmed.items() if label.startswith("corner_"))
-    for name in OUTPUTS:
-        cold = max(abs(measure.error_pct(point[name])) for label, point in trimmed.items()
-                   if label.startswith("t-40_"))
-        print(f"bench: {name} worst error at -40 C {cold:.3f} %")
+    cold = {name: max(abs(measure.error_pct(point[name])) for label, point in trimmed.items()
+                      if label.startswith("t-40_"))
+            for name in OUTPUTS}
     match = measure.match_deviation_pct([results["match"][name] for name in OUTPUTS])
 
     print(f"code = {code}")
     print(f"err_max_pct = {err_max:.4f}")
     print(f"err_corner_pct = {err_corner:.4f}")
     print(f"match_dev_pct = {match:.4f}")
+    for name in OUTPUTS:
+        print(f"err_cold_{name}_pct = {cold[name]:.4f}")
     print(f"released = {0 if stuck else 1}")
     if stuck:
         print(f"bench: start-up engaged or core off at {', '.join(stuck)}", file=sys.stderr)

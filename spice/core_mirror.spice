@@ -1,6 +1,10 @@
 * Core mirror
 .subckt core_mirror vdd vgp vbpc a rtop tail su ref
 
+* Only these seven and a half units hang on vgp: 150 um2 of gate, about 1.3 pF, which with the
+* 3.2 pF compensation MIM, the OTA's output drain and the start-up's pull-down makes about 4.6 pF.
+* The distribution has references of its own, because its matched devices would add 10 to 36 pF.
+
 * branch A, two 1 uA units; lvt keeps vgp near 0.77 V at ss, 1.62 V, -40 C
 xma1 na vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xma2 na vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
