@@ -22,6 +22,10 @@ xload s0 s1 k0 k1 vload 0 output_loads
 * guide the reference operating point to the working state, away from the zero state
 .nodeset v(xdut.xbody.a)=0.68 v(xdut.vgp)={vdd-0.75} v(xdut.xbody.rtop)=0.75
 
+* Gear integration, because trapezoidal ringing in the load capacitors' current after a fast supply
+* edge reads as a wrong final value.
+.options method=gear
+
 .control
 set num_threads=1
 let t99 = vector(2)
@@ -36,6 +40,9 @@ let last = 0
 let late = 0
 let error = 0
 let top = 0
+let pulldown = vector(2)
+let stop = 0
+let window = 0
 
 while run lt 2
   alter vsw dc = run
@@ -48,13 +55,21 @@ while run lt 2
   let reference[3] = i(vm_snk1)
 
   * power-up from zero
+  save i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1) i(vsup) @m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id]
   tran 20n 40u
-  let final[0] = i(vm_src0)[length(time) - 1]
-  let final[1] = i(vm_src1)[length(time) - 1]
-  let final[2] = i(vm_snk0)[length(time) - 1]
-  let final[3] = i(vm_snk1)[length(time) - 1]
+  let stop = vecmax(time)
+  let window = stop - 2u
+  meas tran end0 avg i(vm_src0) from=$&window to=$&stop
+  meas tran end1 avg i(vm_src1) from=$&window to=$&stop
+  meas tran end2 avg i(vm_snk0) from=$&window to=$&stop
+  meas tran end3 avg i(vm_snk1) from=$&window to=$&stop
+  let final[0] = end0
+  let final[1] = end1
+  let final[2] = end2
+  let final[3] = end3
   let top = -vecmin(i(vsup))
   let peak[run] = top
+  let pulldown[run] = vecmax(@m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id])
 
   * last time any output lies outside 1 % of its final value
   let late = 0
@@ -92,8 +107,10 @@ end
 let t99_us = 1e6 * vecmax(t99)
 let state_err_pct = vecmax(state_err)
 let peak_ua = 1e6 * vecmax(peak)
+let pulldown_ua = 1e6 * vecmax(pulldown)
 echo "t99_us = $&t99_us"
 echo "state_err_pct = $&state_err_pct"
 echo "peak_supply_ua = $&peak_ua"
+echo "startup_peak_ua = $&pulldown_ua"
 .endc
 .end

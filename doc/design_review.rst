@@ -30,7 +30,8 @@ First review
      - real risk to startup
      - The distribution has its own diode references; vgp carries the core pair, its cascodes and
        three small copies. Its total capacitance is noted in ``core_mirror``.
-     - startup bench prints ``t99_us`` and the peak supply current at three temperatures per corner.
+     - startup bench prints ``t99_us`` and the start-up's peak pull-down current ``startup_peak_ua``
+       at three temperatures per corner.
    * - DR3
      - ss, −40 °C, a sink in a 3σ sample: two mirror pairs away from the trimmed isrc0, the stack
        reached 5.1 to 6.3 %.

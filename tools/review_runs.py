@@ -44,6 +44,21 @@ def run_deck(folder, deck):
     return figures
 
 
+def run_control(folder, title, circuit, lines, prefix, expected):
+    """Run a deck of control lines and return the lines it printed that start with prefix."""
+    folder = pathlib.Path(folder)
+    deck = f"{title}\n{circuit}.control\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(run.SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "deck.log").write_text(result.stdout + result.stderr)
+    found = [line for line in result.stdout.splitlines() if line.startswith(prefix)]
+    if result.returncode != 0 or len(found) != expected:
+        raise BenchError(f"{title} failed; see {folder}/deck.log")
+    return found
+
+
 def startup_sample(seed):
     folder = WORK / "startup_samples" / f"seed{seed}"
     env = local_environment("ss_cold", folder, seed=seed)
@@ -69,8 +84,8 @@ def startup_variants(args):
     env = local_environment("ss_cold", env_folder)
     variants = {
         "ramp_1ms": ("vsup vdd 0 dc {vdd} pwl(0 0 1m {vdd})", "tran 100n 1.04m"),
-        "dip_2us": ("vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd} 40u {vdd} 40.1u 0.5 42u 0.5 42.1u {vdd})",
-                    "tran 20n 80u"),
+        "dip_2us": ("vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd} 20u {vdd} 20.1u 0.5 22u 0.5 22.1u {vdd})",
+                    "tran 20n 40u"),
     }
     for name, (supply, tran) in variants.items():
         print(f"review: startup variant {name} at ss_cold", flush=True)
@@ -104,17 +119,8 @@ def switch_op(args):
                       "let ratio = 1e6 * (ia / ib - 1)",
                       f"echo \"switch_{temp}C_code{code}: connect switch $&rsw ohm, R2a/R2b current ratio - 1 $&ratio ppm\""]
     circuit = run.circuit(env).replace("vsup vdd 0 1.8", "vsup vdd 0 1.62").replace("vt5 d5 0 1.8", "vt5 d5 0 0")
-    deck = "megref switch operating points\n" + circuit + ".control\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n"
-    env_folder.mkdir(parents=True, exist_ok=True)
-    (env_folder / ".spiceinit").write_text(run.SPICEINIT)
-    (env_folder / "deck.sp").write_text(deck)
     print("review: connect switch and R2a/R2b balance at ss_cold, 1.62 V", flush=True)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=env_folder, capture_output=True, text=True)
-    (env_folder / "deck.log").write_text(result.stdout + result.stderr)
-    found = [line for line in result.stdout.splitlines() if line.startswith("switch_")]
-    if result.returncode != 0 or len(found) != 6:
-        raise BenchError(f"switch operating points failed; see {env_folder}/deck.log")
-    for line in found:
+    for line in run_control(env_folder, "megref switch operating points", circuit, lines, "switch_", 6):
         print(f"review: {line}")
 
 
@@ -126,16 +132,8 @@ def iq_hot(args):
              "let leak = @m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id]",
              "let supply = -i(vsup)",
              "echo \"iq_hot: start-up pull-down on vgp $&leak A, supply $&supply A\""]
-    deck = "megref iq at ff, 85 C\n" + circuit + ".control\n" + "\n".join(lines) + "\nquit\n.endc\n.end\n"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(run.SPICEINIT)
-    (folder / "deck.sp").write_text(deck)
     print("review: start-up current into vgp at ff, 85 C, 1.98 V", flush=True)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "deck.log").write_text(result.stdout + result.stderr)
-    found = [line for line in result.stdout.splitlines() if line.startswith("iq_hot")]
-    if result.returncode != 0 or not found:
-        raise BenchError(f"iq at ff_hot failed; see {folder}/deck.log")
+    found = run_control(folder, "megref iq at ff, 85 C", circuit, lines, "iq_hot", 1)
     print(f"review: {found[0]} (limit 4 nA)")
 
 

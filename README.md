@@ -20,10 +20,27 @@ mirrors distribute the result. Production picks the trim code from one reading o
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and from the sign-off run named in
-its row. Open rows stand in `signoff/pending` with their reasons.
+| Row | Limit | Result | Worst case |
+|---|---|---|---|
+| Output at code 32, typical (func_typical) | ≤ 5 % | 0.05 % | tt |
+| Output after trim, corner's own temperature and supply (func_corners) | ≤ 5 % | 1.27 % | ss_cold |
+| Output after trim over −40 to 85 °C, 1.62 to 1.98 V, 0.4 V to vdd − 0.4 V, 30 samples (accuracy) | ≤ 5 % | 2.84 % | ss_cold, sample 13 |
+| Smallest trim step (trim_step_min) | ≥ 0.4 % | 0.746 % | ss_cold |
+| Largest trim step (trim_step_max) | ≤ 1.6 % | 1.391 % | ss_cold |
+| Trim range up (trim_range_up) | ≥ 15 % | 42.9 % | ss_cold |
+| Trim range down (trim_range_down) | ≥ 15 % | 23.7 % | ss_cold |
+| Box TC after trim (tc, stretch tc_stretch ≤ 150) | ≤ 300 ppm/°C | 42.3 ppm/°C | tt |
+| Line sensitivity (line) | ≤ 2 %/V | 0.38 %/V | ss_cold, −40 °C |
+| Output-to-output mismatch σ (match) | ≤ 1 % | 0.45 % | ff_hot |
+| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 11.8 µs | ss_cold, −40 °C |
+| OTA loop phase margin (loop_pm) | ≥ 45° | 62.7° | ff_hot, −40 °C |
+| Quiescent current (quiescent) | ≤ 60 µA | 20.0 µA | tt |
+| Model against transistors (model) | ≤ 2 % | not built | |
+| Decoder bench, reset test, flow (logic and flow rows) | 0 failures, no negative slack | not built | |
 
-RESULTS_TABLE
+All figures are from the schematic, in the sign-off run `signoff run signoff/megref.toml` on the sources
+of commit f5c4c73 (2026-12-23). The accuracy row asks for the extracted core, which is not drawn yet, so
+that row stays open in `signoff/pending` although its schematic figure meets the limit.
 
 ## Ports
 

@@ -10,9 +10,33 @@ compares the currents in the first units of R2a and R2b.
 
 | Temperature | Code | Connect switch | Share of R2 at the code | R2a/R2b current − 1 |
 |---|---|---|---|---|
-SWITCH_ROWS
+| −40 °C | 0 | 3.79 kΩ | 0.42 % | 165 ppm |
+| −40 °C | 32 | 3.96 kΩ | 0.57 % | 196 ppm |
+| −40 °C | 63 | 4.20 kΩ | 0.85 % | 247 ppm |
+| 27 °C | 0 | 1.48 kΩ | 0.16 % | 251 ppm |
+| 27 °C | 32 | 1.53 kΩ | 0.22 % | 288 ppm |
+| 27 °C | 63 | 1.60 kΩ | 0.31 % | 350 ppm |
 
 ## Start-up current into vgp (`make iq-hot`, DR11)
 
-ff_hot, 85 °C, 1.98 V, code 32: the released start-up's pull-down on vgp carries IQHOT against a
+ff_hot, 85 °C, 1.98 V, code 32: the released start-up's pull-down on vgp carries 0.73 pA against a
 limit of 4 nA.
+
+## Temperature coefficient at forced codes (`make tc-codes`, DR7)
+
+tt, 1.8 V, −40 to 85 °C in 5 °C steps. The worst output's box TC is 45.6 ppm/°C at code 8, 42.3 ppm/°C
+at code 32 and 45.2 ppm/°C at code 49, so the uniform strings keep the TC within 3.3 ppm/°C across the
+codes that trim reaches at the corners.
+
+## Start-up with mismatch (`make startup-samples`, DR4)
+
+ss_cold, −40 °C, 1.62 V, codes 0 and 63, 30 mismatch samples (seeds 1 to 30). Every sample settled
+within 1 % by 12.07 µs (sample 21 was the slowest) against a limit of 20 µs, and its final current was
+within 0.03 % of the working operating point, so no sample stayed in the low-current band. This run
+took each output's last point as its final value, before the bench moved to the mean of the last 2 µs.
+
+## Slow ramp and supply dip (`make startup-variants`, DR5)
+
+ss_cold, −40 °C, 1.62 V, codes 0 and 63.
+
+VARIANT_ROWS
