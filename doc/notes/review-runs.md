@@ -39,4 +39,10 @@ took each output's last point as its final value, before the bench moved to the 
 
 ss_cold, −40 °C, 1.62 V, codes 0 and 63.
 
-VARIANT_ROWS
+| Variant | Supply | Every output within 1 % of its final value from | Final value against the working operating point |
+|---|---|---|---|
+| 1 ms ramp | 0 to 1.62 V in 1 ms | 872 µs (vdd near 1.41 V) | 2·10⁻⁵ % |
+| 2 µs dip | 1.62 V, down to 0.5 V from 20.1 to 22 µs | 24.9 µs, 2.8 µs after vdd is back | 2·10⁻⁵ % |
+
+Both settle in the working state at both codes, so the cascode biases and the start-up recover from a
+slow ramp and from a dip that takes the supply well below the core's headroom.
