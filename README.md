@@ -32,14 +32,14 @@ mirrors distribute the result. Production picks the trim code from one reading o
 | Box TC after trim (tc, stretch tc_stretch ≤ 150) | ≤ 300 ppm/°C | 42.3 ppm/°C | tt |
 | Line sensitivity (line) | ≤ 2 %/V | 0.38 %/V | ss_cold, −40 °C |
 | Output-to-output mismatch σ (match) | ≤ 1 % | 0.45 % | ff_hot |
-| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 11.8 µs | ss_cold, −40 °C |
+| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 11.9 µs | ss_cold, −40 °C |
 | OTA loop phase margin (loop_pm) | ≥ 45° | 62.7° | ff_hot, −40 °C |
 | Quiescent current (quiescent) | ≤ 60 µA | 20.0 µA | tt |
 | Model against transistors (model) | ≤ 2 % | not built | |
 | Decoder bench, reset test, flow (logic and flow rows) | 0 failures, no negative slack | not built | |
 
-All figures are from the schematic, in the sign-off run `signoff run signoff/megref.toml` on the sources
-of commit f5c4c73 (2026-12-23). The accuracy row asks for the extracted core, which is not drawn yet, so
+All figures are from the schematic, in the sign-off run `signoff run signoff/megref.toml` that `.ci/run`
+made on a clean clone of commit ec8d631 (2026-12-24). The accuracy row asks for the extracted core, which is not drawn yet, so
 that row stays open in `signoff/pending` although its schematic figure meets the limit.
 
 ## Ports
