@@ -38,11 +38,13 @@ end
 if i(vm_src0) lt 5u
   let released = 0
 end
+let margin_mv = 1000 * (v(xdut.a) - v(xdut.su))
 let vgp_v = v(vgp)
 let ota_vds_v = v(vgp) - v(vdd)
 echo "vgp_v = $&vgp_v"
 echo "ota_vds_v = $&ota_vds_v"
 echo "released = $&released"
+echo "release_margin_mv = $&margin_mv"
 
 * voltage injection, then current injection
 alter vprobe acmag=1

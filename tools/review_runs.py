@@ -107,7 +107,7 @@ def switch_op(args):
     env_folder = WORK / "switch_op"
     env = local_environment("ss_cold", env_folder)
     lines = []
-    for temp in (-40, 27):
+    for temp in (-40, 27, 85):
         for code in (0, 32, 63):
             tap = "rtop" if code == 0 else f"xtrim.r1_{code}"
             bits = [(code >> bit) & 1 for bit in range(6)]
@@ -120,7 +120,7 @@ def switch_op(args):
                       f"echo \"switch_{temp}C_code{code}: connect switch $&rsw ohm, R2a/R2b current ratio - 1 $&ratio ppm\""]
     circuit = run.circuit(env).replace("vsup vdd 0 1.8", "vsup vdd 0 1.62").replace("vt5 d5 0 1.8", "vt5 d5 0 0")
     print("review: connect switch and R2a/R2b balance at ss_cold, 1.62 V", flush=True)
-    for line in run_control(env_folder, "megref switch operating points", circuit, lines, "switch_", 6):
+    for line in run_control(env_folder, "megref switch operating points", circuit, lines, "switch_", 9):
         print(f"review: {line}")
 
 

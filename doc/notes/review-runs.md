@@ -5,7 +5,7 @@ below is from the schematic, from the run named, on the sources of the commit th
 
 ## Connect switch and R2 balance (`make switch-op`, DR8)
 
-ss_cold, 1.62 V. The connect switch's resistance is its voltage over R2b's current, and the ratio
+ss process, res high, 1.62 V, at −40, 27 and 85 °C. The connect switch's resistance is its voltage over R2b's current, and the ratio
 compares the currents in the first units of R2a and R2b.
 
 | Temperature | Code | Connect switch | Share of R2 at the code | R2a/R2b current − 1 |
@@ -16,6 +16,9 @@ compares the currents in the first units of R2a and R2b.
 | 27 °C | 0 | 1.48 kΩ | 0.16 % | 251 ppm |
 | 27 °C | 32 | 1.53 kΩ | 0.22 % | 288 ppm |
 | 27 °C | 63 | 1.60 kΩ | 0.31 % | 350 ppm |
+| 85 °C | 0 | 1.12 kΩ | 0.12 % | 358 ppm |
+| 85 °C | 32 | 1.14 kΩ | 0.16 % | 410 ppm |
+| 85 °C | 63 | 1.17 kΩ | 0.23 % | 510 ppm |
 
 ## Start-up current into vgp (`make iq-hot`, DR11)
 
@@ -46,3 +49,6 @@ ss_cold, −40 °C, 1.62 V, codes 0 and 63.
 
 Both settle in the working state at both codes, so the cascode biases and the start-up recover from a
 slow ramp and from a dip that takes the supply well below the core's headroom.
+
+At ss and 85 °C the switch falls to 1.1 kΩ rather than rising, because the transmission gate's nMOS half
+has about 1 V of gate drive there while the pMOS half is near its threshold.
