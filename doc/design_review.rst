@@ -120,14 +120,15 @@ Second review
      - real risk to startup
      - The startup bench also compares each output's final value with the working operating point
        at the same code, supply and temperature.
-     - startup bench, project row ``startup_state`` (at most 1 %).
+     - startup bench, project row ``startup_state`` (at most 1 %; 2·10⁻⁵ % on the schematic in the CI run).
    * - SR2
      - −40 °C: releasing at a quarter share left 11 mV between node a and the sense pnp, against a
        comparator offset σ of about 4 mV.
      - real risk to startup and accuracy
      - The start-up releases when Q1 carries 1/16 of branch A (a quarter-branch copy into four pnp
        units), which leaves 34 to 66 mV.
-     - project row ``startup_margin`` (loop bench, at least 20 mV; 34 mV at −40 °C);
+     - project row ``startup_margin`` (loop bench, at least 20 mV; 34 mV at −40 °C on the
+       schematic in the CI run);
        ``make startup-samples`` (outside CI).
    * - SR3
      - ss, 85 °C: a pMOS connect switch with its gate at vss has VSG near VEB (0.57 V) below |Vth|
@@ -135,7 +136,7 @@ Second review
      - real risk to accuracy
      - Every sense and connect switch, and R2a's matching switch, is a transmission gate with an
        nfet_01v8_lvt on the true select.
-     - ``make switch-op`` at ss and 85 °C (outside CI, 1.1 kΩ); accuracy bench at ss_cold and ff_hot.
+     - ``make switch-op`` at ss and 85 °C (outside CI, 1.1 kΩ on the schematic); accuracy bench at ss_cold and ff_hot.
    * - SR4
      - The accuracy row could close on the schematic core, so no trimmed figure would include the
        drawn core's wiring.

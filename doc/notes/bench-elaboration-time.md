@@ -5,3 +5,5 @@ and the time grew faster than the device count (one trim network 3.5 s, four of 
 `set ngbehavior=hsa` in `.spiceinit`, as the sign-off's own decks run, the whole macro reads in
 3 s. The command benches now write that `.spiceinit` into their run folder, and use KLU, which
 saves about a sixth of each operating point.
+
+Times are wall time of single ngspice runs of the accuracy bench's decks on this machine.

@@ -9,3 +9,5 @@ took the last point as the final value.
 
 The startup bench now integrates with Gear and takes each output's final value as its mean over the
 last 2 µs of the run.
+
+Figures are from the schematic, in `make startup-variants` at ss_cold.

@@ -13,3 +13,5 @@ budget asks for.
 A 50 kohm res_high_po in series with the MIM adds a zero near 1 MHz, which lifted the worst case
 (ff, -40 C) from 49.7 to 66 degrees at 580 kHz. A 28 kohm resistor gave 60 degrees and 82 kohm gave 69
 degrees at a higher crossover.
+
+Figures are from the schematic: the first three from hand decks of the core with ideal resistors for the trim network (not committed), the rest from the loop bench through `signoff sim signoff/megref.toml loop` at each corner.

@@ -11,3 +11,5 @@ trickle, and while node a is below about 0.4 V its output (idle) pulls the compa
 which engages the pull-downs. In normal operation node a is at 0.55 V or more, so idle sits within
 1 mV of vss and the release point is still set by the comparator alone. With the hold, every
 corner and code tried settles by 10.3 us, and the cold case engages at 7 us (vdd near 1.1 V).
+
+Figures are from the schematic, in hand transient decks of the core and start-up with ideal resistors for the trim network (not committed).
