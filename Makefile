@@ -5,7 +5,13 @@ export TMPDIR ?= /tmp
 .PHONY: all gmid decode trim-network test signoff clean
 .PHONY: startup-samples startup-variants tc-codes switch-op iq-hot trim-params
 
-all: gmid decode trim-network
+all: gmid decode trim-network layout
+
+# drawn core, written by its gdstk script
+.PHONY: layout
+layout: build/gds/megref_core.gds
+build/gds/megref_core.gds: layout/megref_core.py
+	$(PYTHON) layout/megref_core.py
 
 # gm/ID tables for sizing
 gmid: build/gmid/.done
@@ -39,3 +45,8 @@ trim-params: all
 # runs outside CI for the design review's findings
 startup-samples startup-variants tc-codes switch-op iq-hot: all
 	$(PYTHON) tools/review_runs.py $@
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: all
+	$(PYTHON) tools/review_runs.py crossings --jobs 3
