@@ -13,6 +13,12 @@ layout: build/gds/megref_core.gds
 build/gds/megref_core.gds: layout/megref_core.py
 	$(PYTHON) layout/megref_core.py
 
+# layout picture for the docs, with KLayout's Python
+PYTHON_EXE ?= python3
+.PHONY: layout-plot
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # gm/ID tables for sizing
 gmid: build/gmid/.done
 build/gmid/.done: tools/gmid.py

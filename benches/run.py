@@ -3,6 +3,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -24,20 +25,62 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-CORNERS = {
-    "tt": ("tt", "nom", "typical", 27.0, 1.8),
-    "ss_cold": ("ss", "high", "high", -40.0, 1.62),
-    "ff_hot": ("ff", "low", "low", 85.0, 1.98),
+LIMITS = ROOT / "signoff" / "megref.limits.toml"
+# Runs outside signoff simulate the core from its schematic, since the extraction is signoff's own.
+BLOCKS = ("pnp_array", "core_ota", "core_mirror", "megref_core", "trim_network", "startup", "distribution")
+
+# Crossings that no locked corner holds, each as one locked corner and what it changes. Only these
+# run outside signoff, because signoff sim can move a corner's supply and temperature (--at) but not
+# its resistors and capacitors.
+CROSSINGS = {
+    "ss_cold_res_low": ("ss_cold", {"res": "low", "cap": "low"}),
+    "ff_hot_res_high": ("ff_hot", {"res": "high", "cap": "high"}),
 }
-BLOCKS = ("pnp_array", "core_ota", "core_mirror", "trim_network", "startup", "distribution")
 
 
-def local_environment(corner, folder, seed=None):
+def locked_corners(path=LIMITS):
+    """The corners of the locked limits, as {name: settings}."""
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    corners = {}
+    for entry in table.get("corner", []):
+        try:
+            corners[entry["name"]] = {"process": entry["process"], "vdd": float(entry["vdd"]),
+                                      "temp": float(entry["temp"]), "res": entry.get("res", "nom"),
+                                      "cap": entry.get("cap", "nom")}
+        except (KeyError, TypeError, ValueError) as error:
+            raise BenchError(f"{path}: corner {entry.get('name', '?')} is incomplete ({error})") from None
+    if not corners:
+        raise BenchError(f"{path} holds no corner")
+    return corners
+
+
+def corner_settings(name, path=LIMITS):
+    """A locked corner, or a crossing built from one."""
+    corners = locked_corners(path)
+    if name in corners:
+        return corners[name]
+    if name in CROSSINGS:
+        base, changes = CROSSINGS[name]
+        if base not in corners:
+            raise BenchError(f"crossing {name} departs from {base}, which the lock no longer has")
+        return {**corners[base], **changes}
+    raise BenchError(f"no corner {name}: the lock has {', '.join(corners)}, the crossings {', '.join(CROSSINGS)}")
+
+
+def rescap_name(level):
+    return "typical" if level == "nom" else level
+
+
+def local_environment(corner, folder, seed=None, temp=None, supply=None):
     """Header and block netlist for runs outside signoff, such as make targets and tools."""
-    process, res, rescap, temp, supply = CORNERS[corner]
+    settings = corner_settings(corner)
+    temp = settings["temp"] if temp is None else float(temp)
+    supply = settings["vdd"] if supply is None else float(supply)
+    process, res, cap = settings["process"], settings["res"], settings["cap"]
     models = f"{PDK_ROOT}/sky130A/libs.tech/combined"
-    cap = "nom" if res == "nom" else res
-    lines = [f"* {corner}",
+    rescap = f"res_{rescap_name(res)}__cap_{rescap_name(cap)}"
+    lines = [f"* {corner}, {process}, res {res}, cap {cap}, {temp:g} C, {supply} V",
              f".param MC_MM_SWITCH={0 if seed is None else 1}",
              ".param MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {models}/continuous/{name}.spice" for name in (
@@ -45,9 +88,13 @@ def local_environment(corner, folder, seed=None):
         "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
     lines += [f".include {models}/corners/{process}.spice",
               f".include {models}/corners/{process}/specialized_cells.spice",
-              f".include {models}/rescap/res_{rescap}__cap_{rescap}.spice",
-              f".include {models}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
+              f".include {models}/rescap/{rescap}.spice",
+              f".include {models}/rescap/{rescap}__lin.spice",
               f".option seed={seed or 1}", f".temp {temp:g}", f".param vdd={supply}"]
+    included = [line.split()[1] for line in lines if line.startswith(".include ")]
+    missing = [path for path in included if not pathlib.Path(path).is_file()]
+    if missing:
+        raise BenchError(f"corner {corner} needs kit files that are not there: {', '.join(missing)}")
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
@@ -55,7 +102,7 @@ def local_environment(corner, folder, seed=None):
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "spice" / f"{block}.spice").read_text() for block in BLOCKS))
     return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(folder),
-            "SIGNOFF_TEMP": f"{temp:g}", "SIGNOFF_VDD": f"{supply}"}
+            "SIGNOFF_CORNER": corner, "SIGNOFF_TEMP": f"{temp:g}", "SIGNOFF_VDD": f"{supply}"}
 
 
 def circuit(env):
@@ -64,7 +111,6 @@ def circuit(env):
 .include {env['SIGNOFF_HEADER']}
 .include {CELL_LIBRARY}
 .include {env['SIGNOFF_NETLIST']}
-.include {ROOT}/spice/megref_core.spice
 .include {ROOT}/spice/megref.spice
 .include {ROOT}/build/decode/trim_decode.spice
 

@@ -141,7 +141,50 @@ Second review
      - The accuracy row could close on the schematic core, so no trimmed figure would include the
        drawn core's wiring.
      - real risk to accuracy
-     - Not built yet. Once the core is drawn, the accuracy command extracts megref_core from the
-       generated layout with wiring resistance and simulates megref with that netlist; until then the
-       accuracy row stays on the pending list.
-     - ``signoff/pending``.
+     - megref_core is drawn and is the sign-off's drawn leaf, extracted with capacitance, so every row
+       of the macro, the accuracy row among them, is judged on the extracted core. The routes' resistance
+       is bounded by hand at under 0.01 % of output for a, e7 and rtop, and a run with resistance
+       extracted moved isrc0 by 0.007 % at tt.
+     - accuracy row in the sign-off; ``doc/notes/core-wiring-resistance.md``.
+
+Review of the first circuit
+---------------------------
+
+The first complete circuit was reviewed in the same way once every transistor row was met on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - The loop bench measured the phase margin at code 32 alone, while R1, R2 and the sense tap's
+       switch change by 1.85 times from code 0 to code 63. Code 0 turned out to be the worst code at
+       every corner and temperature (61.5° against 62.6° at code 32, ff_hot, −40 °C, schematic).
+     - real risk to loop_pm
+     - The loop bench runs codes 0, 32 and 63 and prints the worst as ``pm_deg``, each code's margin
+       in its log. The drawn core's own bench runs the same three codes.
+     - loop_pm in the macro's sign-off, core_pm in the core's.
+   * - CR2
+     - The command benches' runs outside the sign-off kept their own table of the three corners, so a
+       change to the locked corners would have left the make targets and the trim fit at the old ones.
+     - minor
+     - The corners are read from the locked limits. The crossings that no locked corner holds are built
+       in the same place from a locked corner and named after it.
+     - ``tests/test_corners.py``.
+   * - CR3
+     - An empty file named ``0.01`` stood in the project's root.
+     - minor
+     - Removed.
+     - none needed
+
+The crossings of the specification's ranges that no corner holds were run once each with every
+block's shortest bench, outside CI (``make crossings``). Every crossing meets every row. The lowest
+phase margin of any run, 59.4° on the schematic, is at ss with low resistors and capacitors, −40 °C and
+code 0, a case that the sign-off's corners can't reach because they tie the passives to the process.
+The runs are recorded in ``doc/notes/crossings.md``.

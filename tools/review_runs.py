@@ -7,6 +7,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from benches import run  # noqa: E402
@@ -19,6 +20,8 @@ WORK = ROOT / "build" / "review"
 def local_deck(bench, env, supply_line=None, tran_line=None):
     """A bench deck made runnable outside signoff: models, blocks and kit cells put in front."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    # the block netlist already holds the core, as signoff's does
+    text = text.replace(".include ../spice/megref_core.spice\n", "")
     text = text.replace(".include ../", f".include {ROOT}/").replace(".include fixture.spice",
                                                                      f".include {ROOT}/benches/fixture.spice")
     if supply_line:
@@ -57,6 +60,61 @@ def run_control(folder, title, circuit, lines, prefix, expected):
     if result.returncode != 0 or len(found) != expected:
         raise BenchError(f"{title} failed; see {folder}/deck.log")
     return found
+
+
+def row_table():
+    """Every row of the lock and of the project's own configuration, by figure."""
+    rows = {}
+    for path in (run.LIMITS, ROOT / "signoff" / "megref.toml"):
+        with open(path, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                rows.setdefault(row["figure"], []).append(row)
+    return rows
+
+
+def judge(rows, bench, figures, signoff_lines=()):
+    """Each row on this bench's figures at one run: (row, value, limit, verdict).
+
+    A row that signoff sim judged keeps signoff's verdict. The others are held to their limits here,
+    because signoff has no corner for them or left them out."""
+    judged = {}
+    for line in signoff_lines:
+        found = re.match(r"row (\w+), (\w+) ", line)
+        if found:
+            judged[found.group(1)] = found.group(2)
+    verdicts = []
+    for figure, entries in rows.items():
+        name, _, quantity = figure.partition(".")
+        if name != bench:
+            continue
+        for row in entries:
+            if row.get("stretch") or row.get("corners") == ["tt"]:
+                continue
+            bounds = " and ".join(f"{word} {row[key]:g}" for key, word in (("min", "at least"), ("max", "at most"))
+                                  if key in row)
+            value = figures.get(quantity)
+            if row["name"] in judged:
+                verdict = "pass (signoff)" if judged[row["name"]] == "met" else f"fail (signoff: {judged[row['name']]})"
+                verdicts.append((row["name"], value or "none", bounds, verdict))
+                continue
+            if value is None:
+                verdicts.append((row["name"], "none", bounds, "fail: not printed"))
+                continue
+            if "statistic" in row:
+                verdicts.append((row["name"], value, bounds, f"not judged: a {row['statistic']} needs samples"))
+                continue
+            try:
+                number = float(value)
+            except ValueError:
+                verdicts.append((row["name"], value, bounds, "fail: not a number"))
+                continue
+            met = ("min" not in row or number >= row["min"]) and ("max" not in row or number <= row["max"])
+            verdicts.append((row["name"], value, bounds, "pass" if met else "fail"))
+    return verdicts
+
+
+def bench_figures(text):
+    return dict(re.findall(r"^(\w+) = (\S+)$", text, flags=re.M))
 
 
 def startup_sample(seed):
@@ -137,11 +195,106 @@ def iq_hot(args):
     print(f"review: {found[0]} (limit 4 nA)")
 
 
+# Crossings of the specification's ranges that the corners leave out. A locked corner with its supply
+# or temperature moved runs through signoff sim, and a crossing that benches.run builds runs from a
+# local header.
+CROSSINGS = (
+    ("slow_cold", "ss_cold", None, -40),
+    ("fast_hot_1v62", "ff_hot", 1.62, 85),
+    ("ss_cold_res_low_m40", "ss_cold_res_low", None, -40),
+    ("ss_cold_res_low_85", "ss_cold_res_low", None, 85),
+    ("ff_hot_res_high_m40", "ff_hot_res_high", None, -40),
+    ("ff_hot_res_high_85", "ff_hot_res_high", None, 85),
+)
+CROSSING_BENCHES = ("loop", "startup", "trim", "accuracy")
+
+
+def crossing_signoff(label, corner, supply, temp, bench):
+    """One bench at a locked corner through signoff sim; returns its command, figures and row lines."""
+    folder = WORK / "crossings" / label / bench
+    command = ["signoff", "sim", "signoff/megref.toml", bench, "--corner", corner, "-j", "1",
+               "--out", str(folder.relative_to(ROOT)), "--at", f"temp={temp}"]
+    if supply is not None:
+        command += ["--at", f"vdd={supply}"]
+    if bench == "accuracy":
+        command += ["--samples", "0"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (WORK / "crossings" / label).mkdir(parents=True, exist_ok=True)
+    (WORK / "crossings" / label / f"{bench}.txt").write_text(result.stdout + result.stderr)
+    logs = [log for log in sorted((folder / "spec" / bench).glob("*/*.log"))
+            if log.name in ("run.log", "command.log")]
+    figures = bench_figures("".join(log.read_text() for log in logs))
+    lines = [line for line in result.stdout.splitlines() if line.startswith("row ")]
+    if result.returncode != 0 and not lines:
+        lines = [f"signoff sim exited {result.returncode}; see {label}/{bench}.txt"]
+    return " ".join(command), figures, lines
+
+
+def crossing_local(label, corner, temp, bench):
+    """One bench at a crossing that no locked corner holds, from a local header."""
+    folder = WORK / "crossings" / label / bench
+    env = local_environment(corner, folder, temp=temp)
+    command = f"python3 tools/review_runs.py crossings --only {label}"
+    if bench == "accuracy":
+        result = subprocess.run([sys.executable, "-m", "benches.accuracy"], cwd=ROOT, capture_output=True,
+                                text=True, env={**os.environ, **env})
+        (folder / "bench.log").write_text(result.stdout + result.stderr)
+        figures = bench_figures(result.stdout)
+        if result.returncode != 0:
+            return command, figures, [f"accuracy exited {result.returncode}; see {label}/{bench}/bench.log"]
+        return command, figures, []
+    try:
+        figures = run_deck(folder, local_deck(bench, env))
+    except BenchError as error:
+        return command, {}, [str(error)]
+    return command, figures, []
+
+
+def crossing_run(job):
+    label, corner, supply, temp, bench = job
+    if corner in run.CROSSINGS:
+        command, figures, lines = crossing_local(label, corner, temp, bench)
+    else:
+        command, figures, lines = crossing_signoff(label, corner, supply, temp, bench)
+    return job, command, figures, lines
+
+
+def crossings(args):
+    chosen = [entry for entry in CROSSINGS if not args.only or entry[0] in args.only]
+    if not chosen:
+        sys.exit(f"review: no crossing named {', '.join(args.only)}")
+    jobs = [(*entry, bench) for entry in chosen for bench in CROSSING_BENCHES]
+    rows = row_table()
+    print(f"review: {len(jobs)} crossing runs on the schematic, {args.jobs} at a time", flush=True)
+    report = ["| Crossing | Bench | Row | Figure | Limit | Result |", "|---|---|---|---|---|---|"]
+    failures = 0
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        for (label, corner, supply, temp, bench), command, figures, lines in pool.map(crossing_run, jobs):
+            print(f"review: {label} {bench}: {command}", flush=True)
+            for line in lines:
+                print(f"review:   {line}", flush=True)
+            verdicts = judge(rows, bench, figures, lines)
+            for name, value, bounds, verdict in verdicts:
+                print(f"review:   {name}: {value} ({bounds}) {verdict}", flush=True)
+                report.append(f"| {label} | {bench} | {name} | {value} | {bounds} | {verdict} |")
+                failures += verdict.startswith("fail")
+            if not verdicts or (lines and not any(line.startswith("row ") for line in lines)):
+                failures += 1
+                report.append(f"| {label} | {bench} | | | | fail: {'; '.join(lines) or 'no figures'} |")
+    summary = WORK / "crossings" / "summary.md"
+    summary.write_text("\n".join(report) + "\n")
+    print(f"review: {failures} rows failed or could not run; table in {summary.relative_to(ROOT)}")
+    if failures:
+        sys.exit(1)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=["startup-samples", "startup-variants", "tc-codes", "switch-op", "iq-hot"])
+    parser.add_argument("run", choices=["startup-samples", "startup-variants", "tc-codes", "switch-op", "iq-hot",
+                                        "crossings"])
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 2))
+    parser.add_argument("--only", nargs="+", help="crossings to run, by label")
     args = parser.parse_args()
     try:
         globals()[args.run.replace("-", "_")](args)
