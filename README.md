@@ -22,25 +22,36 @@ mirrors distribute the result. Production picks the trim code from one reading o
 
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
-| Output at code 32, typical (func_typical) | ≤ 5 % | 0.05 % | tt |
-| Output after trim, corner's own temperature and supply (func_corners) | ≤ 5 % | 1.27 % | ss_cold |
-| Output after trim over −40 to 85 °C, 1.62 to 1.98 V, 0.4 V to vdd − 0.4 V, 30 samples (accuracy) | ≤ 5 % | 2.84 % | ss_cold, sample 13 |
+| Output at code 32, typical (func_typical) | ≤ 5 % | 0.04 % | tt |
+| Output after trim, corner's own temperature and supply (func_corners) | ≤ 5 % | 1.26 % | ss_cold |
+| Output after trim over −40 to 85 °C, 1.62 to 1.98 V, 0.4 V to vdd − 0.4 V, 30 samples (accuracy) | ≤ 5 % | 3.28 % | ss_cold, sample 6 |
 | Smallest trim step (trim_step_min) | ≥ 0.4 % | 0.746 % | ss_cold |
 | Largest trim step (trim_step_max) | ≤ 1.6 % | 1.391 % | ss_cold |
-| Trim range up (trim_range_up) | ≥ 15 % | 42.9 % | ss_cold |
+| Trim range up (trim_range_up) | ≥ 15 % | 43.0 % | ss_cold |
 | Trim range down (trim_range_down) | ≥ 15 % | 23.7 % | ss_cold |
-| Box TC after trim (tc, stretch tc_stretch ≤ 150) | ≤ 300 ppm/°C | 42.3 ppm/°C | tt |
-| Line sensitivity (line) | ≤ 2 %/V | 0.38 %/V | ss_cold, −40 °C |
-| Output-to-output mismatch σ (match) | ≤ 1 % | 0.45 % | ff_hot |
-| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 11.9 µs | ss_cold, −40 °C |
-| OTA loop phase margin (loop_pm) | ≥ 45° | 62.7° | ff_hot, −40 °C |
-| Quiescent current (quiescent) | ≤ 60 µA | 20.0 µA | tt |
+| Box TC after trim (tc, stretch tc_stretch ≤ 150) | ≤ 300 ppm/°C | 42.5 ppm/°C | tt |
+| Line sensitivity (line) | ≤ 2 %/V | 0.37 %/V | ss_cold, −40 °C |
+| Output-to-output mismatch σ (match) | ≤ 1 % | 0.40 % | ff_hot |
+| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 11.8 µs | ss_cold, −40 °C |
+| OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45° | 61.7° | ff_hot, −40 °C, code 0 |
+| Quiescent current (quiescent) | ≤ 60 µA | 20.1 µA | tt |
 | Model against transistors (model) | ≤ 2 % | not built | |
 | Decoder bench, reset test, flow (logic and flow rows) | 0 failures, no negative slack | not built | |
 
-All figures are from the schematic, in the sign-off run `signoff run signoff/megref.toml` that `.ci/run`
-made on a clean clone of commit ec8d631 (2026-12-24). The accuracy row asks for the extracted core, which is not drawn yet, so
-that row stays open in `signoff/pending` although its schematic figure meets the limit.
+Every figure above is from the macro with its core drawn and extracted (capacitance only) and every
+other block from its schematic. They come from the sign-off run `signoff run signoff/megref.toml` that
+`.ci/run` made on a clean clone of commit 04b467c (2026-12-24). The accuracy row's worst sample
+differs from the earlier run on the schematic core (2.84 %, sample 13).
+
+The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml`, in the same run:
+
+| Item | Limit | Result |
+|---|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation | none |
+| LVS against the schematic | match | 28 devices and 11 ports match |
+| Phase margin of the extracted core at codes 0, 32 and 63, −40, 27 and 85 °C (core_pm) | ≥ 45° | 61.7° (ff_hot, −40 °C, code 0) |
+| Planted layout fault (one Q7 emitter left off e7) | caught | caught by LVS |
+| Area, wiring capacitance | | 5,664 µm², 407 fF |
 
 ## Ports
 
@@ -82,6 +93,21 @@ Run the tests:
 | `tools/` | gm/ID tables, generators and the trim-parameter fit |
 | `signoff/` | the two sign-off configurations (`megref.toml` for the macro, `megref_core.toml` for the drawn core), their locked limits and the pending list |
 | `doc/` | design review table and design notes |
+
+## Layout
+
+![megref_core layout](doc/megref_core_layout.png)
+
+The core (megref_core: the pnp array, the OTA, the core mirror, the compensation MIM and its zero
+resistor) is drawn by `layout/megref_core.py` in 90 µm by 63 µm. The pnp array uses the kit's own
+3.4 µm pnp cell 3 × 3, with Q1 at the centre, the seven Q7 units around it and a dummy in the ninth
+site, inside a ring of substrate ties. The OTA's input pair is common-centroid (ABBA), its load and
+the core mirror's units are interdigitated with a dummy at each end, and the cascodes sit in a row of
+their own. `make layout` writes `build/gds/megref_core.gds`, which is never committed.
+
+The macro's sign-off simulates this core as extracted by Magic with capacitance. Wiring resistance is
+bounded by hand in `doc/notes/core-wiring-resistance.md` at under 0.01 % of the output for the emitter
+and R1 routes.
 
 ## Trim
 

@@ -5,3 +5,7 @@
 check takes almost all of it, most of that in the accuracy bench's 93 runs of about 70 s each. On a
 2-core machine the same CPU time comes to about 55 minutes, within the 120 that CI allows but above
 the 30 that it aims for.
+
+With the core drawn and extracted, and its own configuration signed off beside the macro's, the run
+on commit 04b467c took 964 s. The macro's spec check took 933 s of it, and the core's whole sign-off
+(DRC, LVS, extraction, 27 loop runs and the planted fault) about 25 s.
