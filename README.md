@@ -135,5 +135,6 @@ missing, not a number, not positive, or outside the trim range is refused with a
 | `make crossings` | each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.62 V, passives against transistors) |
 | `make layout-plot` | the layout picture `doc/megref_core_layout.png`, with KLayout's Python (`$PYTHON_EXE`) |
 
-Their latest results are recorded in `doc/notes/review-runs.md` and `doc/notes/crossings.md`. They
-simulate the core from its schematic.
+Their latest results are recorded in `doc/notes/review-runs.md` and `doc/notes/crossings.md`. Runs
+through a local model header simulate the core from its schematic, and runs through `signoff sim`
+simulate it extracted, as the sign-off does.

@@ -27,8 +27,10 @@ mismatch, as the local runs do. Each `signoff sim` run writes to `build/review/c
 ## Results
 
 Every figure below is from the schematic, from `python3 tools/review_runs.py crossings --jobs 3` (the
-command that `make crossings` runs once its build is done), on the sources of the commit that adds
-this note. The loop bench gives the worst of codes 0, 32 and 63, and the startup bench the slower of
+command that `make crossings` runs once its build is done), run on commit 71bd733 with this note's
+bench changes, before the macro's sign-off moved to the extracted core. A run of `make crossings` now
+simulates the extracted core in the two crossings that go through `signoff sim`, and the schematic
+core in the four that use a local header. The loop bench gives the worst of codes 0, 32 and 63, and the startup bench the slower of
 codes 0 and 63.
 
 | Crossing | Phase margin (≥ 45°) | Release margin (≥ 20 mV) | Start-up t99 (≤ 20 µs) | Trim steps (0.4 to 1.6 %) | Trim range up, down (≥ 15 %) | Error after trim at the crossing, worst (≤ 5 %) | Result |
