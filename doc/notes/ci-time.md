@@ -8,4 +8,5 @@ the 30 that it aims for.
 
 With the core drawn and extracted, and its own configuration signed off beside the macro's, the run
 on commit 04b467c took 964 s. The macro's spec check took 933 s of it, and the core's whole sign-off
-(DRC, LVS, extraction, 27 loop runs and the planted fault) about 25 s.
+(DRC, LVS, extraction, 27 loop runs and the planted fault) about 25 s. A second run on commit
+98f270f, whose changes after 04b467c are in the docs alone, took 1,048 s and gave the same figures.
