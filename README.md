@@ -41,7 +41,7 @@ mirrors distribute the result. Production picks the trim code from one reading o
 Every figure above is from the macro with its core drawn and extracted (capacitance only) and every
 other block from its schematic. They come from the sign-off run `signoff run signoff/megref.toml` that
 `.ci/run` made on a clean clone of commit 04b467c (2026-12-24). The accuracy row's worst sample
-differs from the earlier run on the schematic core (2.84 %, sample 13).
+differs from the CI run on the schematic core at commit ec8d631 (2.84 %, sample 13).
 
 The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml`, in the same run:
 
