@@ -5,7 +5,7 @@ export TMPDIR ?= /tmp
 .PHONY: all gmid decode trim-network test signoff clean
 .PHONY: startup-samples startup-variants tc-codes switch-op iq-hot trim-params
 
-all: gmid decode trim-network layout
+all: gmid decode trim-network layout model
 
 # drawn core, written by its gdstk script
 .PHONY: layout
@@ -18,6 +18,13 @@ PYTHON_EXE ?= python3
 .PHONY: layout-plot
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# Verilog-A model, compiled for ngspice
+.PHONY: model
+model: build/model/megref.osdi
+build/model/megref.osdi: model/megref.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # gm/ID tables for sizing
 gmid: build/gmid/.done
