@@ -137,7 +137,7 @@ vo_isnk1 isnk1 0 0.9
 """
 
 
-def control_point(label, temp, supply, code, output_voltage):
+def control_point(label, temp, supply, code, output_voltage, supply_current=False):
     """Control lines for one operating point; prints a RESULT line per output and the release check."""
     bits = [(code >> bit) & 1 for bit in range(6)]
     lines = [f"set temp = {temp}", f"alter vsup dc = {supply}"]
@@ -156,22 +156,32 @@ def control_point(label, temp, supply, code, output_voltage):
     lines.append(f"echo \"RESULT {label} isnk0 $&current\"")
     lines.append("let current = -i(vo_isnk1)")
     lines.append(f"echo \"RESULT {label} isnk1 $&current\"")
+    if supply_current:
+        lines.append("let current = -i(vsup)")
+        lines.append(f"echo \"RESULT {label} supply $&current\"")
     return lines
 
 
-def simulate(env, name, points):
+def simulate(env, name, points, supply_current=False):
     """Run one deck of operating points; returns {label: {quantity: value}}."""
     control = [ "let engage = 0", "let current = 0", "let node = 0"]
     for point in points:
-        control += control_point(*point)
+        control += control_point(*point, supply_current=supply_current)
     deck = f"megref {name}\n" + circuit(env) + ".control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"
-    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    print(f"bench: running {name}.sp with {len(points)} operating points", flush=True)
+    output = ngspice(env["SIGNOFF_DIR"], name, deck)
+    required = ("engage",) + OUTPUTS + (("supply",) if supply_current else ())
+    return parse_results(output, [point[0] for point in points], name, required)
+
+
+def ngspice(folder, name, deck, init=SPICEINIT):
+    """Run one deck in folder; returns its output."""
+    folder = pathlib.Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
 
     # read the netlist as the sign-off decks do; ngspice's own mode takes ten times longer on it
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    print(f"bench: running {path.name} with {len(points)} operating points", flush=True)
+    (folder / ".spiceinit").write_text(init)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 timeout=TIMEOUT_S)
@@ -180,10 +190,10 @@ def simulate(env, name, points):
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {path.name}; see {name}.log")
-    return parse_results(result.stdout, [point[0] for point in points], name)
+    return result.stdout
 
 
-def parse_results(text, labels, name="run"):
+def parse_results(text, labels, name="run", required=("engage",) + OUTPUTS):
     results = {}
     for line in text.splitlines():
         if not line.startswith("RESULT "):
@@ -198,7 +208,7 @@ def parse_results(text, labels, name="run"):
         results.setdefault(fields[1], {})[fields[2]] = value
     for label in labels:
         found = results.get(label, {})
-        missing = [quantity for quantity in ("engage",) + OUTPUTS if quantity not in found]
+        missing = [quantity for quantity in required if quantity not in found]
         if missing:
             raise BenchError(f"{name}: point {label} gave no {', '.join(missing)}")
     return results
