@@ -67,7 +67,7 @@ The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml`
 
 ## Getting started
 
-You need the tools of this machine image: ngspice, Yosys, Magic, Netgen, KLayout, the sky130A PDK under
+You need the tools of this machine image: ngspice, OpenVAF, Yosys, Magic, Netgen, KLayout, the sky130A PDK under
 `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (gdstk draws the core), and `signoff`, the
 sign-off command that this project needs.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
