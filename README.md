@@ -161,8 +161,9 @@ at 1.2 V.
 
 The model bench fits the parameters at the corner that it runs at, trims the transistor circuit as
 production does, and compares the model with it from −40 to 85 °C at 1.8 V with the outputs at 0.9 V,
-and at −40, 27 and 85 °C with the outputs at 0.4 V and vdd − 0.4 V. It writes the fit to `model_params.json` and `model_params.spice` and both currents to `sweep.csv` in
-its run folder. Its figures, model against the transistor circuit with the core extracted, are:
+and at −40, 27 and 85 °C with the outputs at 0.4 V and vdd − 0.4 V. It writes the fit to
+`model_params.json` and `model_params.spice` and both currents to `sweep.csv` in its run folder. Its
+figures, model against the transistor circuit with the core extracted, are:
 
 | Corner | Code | Worst output, −40 to 85 °C (err_max_pct) | Outputs at 0.4 V and vdd − 0.4 V (err_compliance_pct) | Supply current less the sourced outputs (quiescent_err_pct) |
 |---|---|---|---|---|
