@@ -35,6 +35,14 @@ trim-network: spice/trim_network.spice
 spice/trim_network.spice: tools/gen_trim_network.py
 	$(PYTHON) tools/gen_trim_network.py
 
+# decoder benches as the sign-off runs them, with their work folders under build/
+.PHONY: logic flow
+logic:
+	$(PYTHON) -m benches.logic
+
+flow:
+	$(PYTHON) -m benches.flow
+
 test:
 	$(PYTHON) -m pytest -q tests
 
