@@ -1,4 +1,4 @@
-"""Stock OpenROAD flow on trim_decode: routing violations and slack at the slow and fast corners."""
+"""Decoder through the stock OpenROAD flow."""
 import os
 import pathlib
 import re

@@ -1,4 +1,4 @@
-"""Readers of the stock flow's route log and corner slack report."""
+"""Flow report readers."""
 import re
 
 DRC_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")

@@ -1,4 +1,4 @@
-"""Decoder bench in Icarus: self-checking run and reset test."""
+"""Decoder bench in Icarus."""
 import os
 import pathlib
 import re

@@ -85,7 +85,7 @@ module trim_decode_tb;
       previous_ua = current_ua;
     end
 
-    // every single-bit change from every code
+    // apply every single-bit change from every code
     $display("tb: single-bit changes");
     for (int code = 0; code < CODES; code++)
       for (int bit_index = 0; bit_index < 6; bit_index++) begin
@@ -93,7 +93,7 @@ module trim_decode_tb;
         apply(code[5:0] ^ (6'd1 << bit_index), "single-bit");
       end
 
-    // every full-word change
+    // apply every full-word change from every code
     $display("tb: full-word changes");
     for (int code = 0; code < CODES; code++) begin
       apply(code[5:0], "full-word");
