@@ -42,13 +42,15 @@ mirrors distribute the result. Production picks the trim code from one reading o
 | Decoder setup slack with a 5 % derate (flow_setup) | ≥ 0 ns | 13.835 ns | slow (ss, −40 °C, 1.60 V) |
 | Decoder hold slack with a 5 % derate (flow_hold) | ≥ 0 ns | 0.493 ns | fast (ff, 100 °C, 1.95 V) |
 
-Every figure above is from the macro with its core drawn and extracted (capacitance only) and every
-other block from its schematic. They come from the sign-off run `signoff run signoff/megref.toml` that
+Every analog figure above is from the macro with its core drawn and extracted (capacitance only) and
+every other block from its schematic. They come from the sign-off run `signoff run signoff/megref.toml` that
 `.ci/run` made on a clean clone of commit 04b467c (2026-12-24). The accuracy row's worst sample
 differs from the CI run on the schematic core at commit ec8d631 (2.84 %, sample 13).
 
 The five decoder rows come from `signoff sim signoff/megref.toml logic --corner tt` and
-`signoff sim signoff/megref.toml flow --corner tt`, run outside CI. No CI run has judged them yet.
+`signoff sim signoff/megref.toml flow --corner tt`, run outside CI on commit f163288, and the
+same figures came from the clean run that `signoff run signoff/megref.toml --only faults` makes
+before it plants the decoder fault. No CI run has judged them yet.
 
 The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml`, in the same run:
 
