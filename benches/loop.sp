@@ -95,6 +95,19 @@ while run lt 3
   let gain_db = db(loop_gain)
   let phase = 180 / pi * cph(loop_gain)
 
+  * loop gain and phase for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  if code eq 0
+    wrdata loop_code0.dat gain_db phase
+  end
+  if code eq 32
+    wrdata loop_code32.dat gain_db phase
+  end
+  if code eq 63
+    wrdata loop_code63.dat gain_db phase
+  end
+
   * A failed meas keeps the old value, so each starts from a value that no real loop gives.
   let unity_hz = -1
   let phase_unity = 1000

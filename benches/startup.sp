@@ -55,7 +55,7 @@ while run lt 2
   let reference[3] = i(vm_snk1)
 
   * power-up from zero
-  save i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1) i(vsup) @m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id]
+  save v(vdd) i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1) i(vsup) @m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id]
   tran 20n 40u
   let stop = vecmax(time)
   let window = stop - 2u
@@ -70,6 +70,15 @@ while run lt 2
   let top = -vecmin(i(vsup))
   let peak[run] = top
   let pulldown[run] = vecmax(@m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id])
+
+  * supply and outputs for the datasheet
+  set wr_singlescale
+  set wr_vecnames
+  if run eq 0
+    wrdata startup_code0.dat v(vdd) i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1)
+  else
+    wrdata startup_code63.dat v(vdd) i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1)
+  end
 
   * last time any output lies outside 1 % of its final value
   let late = 0

@@ -102,5 +102,17 @@ echo "step_max_pct = $&step_max"
 echo "range_up_pct = $&range_up"
 echo "range_down_pct = $&range_down"
 echo "released = $&released"
+
+* every code's currents for the datasheet, in a plot of their own with the code as its scale
+setplot new
+let code_axis = vector(64)
+let isrc0 = current[0,63]
+let isrc1 = current[64,127]
+let isnk0 = current[128,191]
+let isnk1 = current[192,255]
+setscale code_axis
+set wr_singlescale
+set wr_vecnames
+wrdata trim.dat isrc0 isrc1 isnk0 isnk1
 .endc
 .end
