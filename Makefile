@@ -56,3 +56,11 @@ startup-samples startup-variants tc-codes switch-op iq-hot: all
 .PHONY: crossings
 crossings: all
 	$(PYTHON) tools/review_runs.py crossings --jobs 3
+
+# datasheet plots and table from the sign-off runs of one commit, outside CI
+.PHONY: datasheet-plots
+datasheet-plots:
+	@test -n "$(COMMIT)" || { echo "give COMMIT=, the commit that the sign-off runs were made on" >&2; exit 1; }
+	$(PYTHON) tools/plot_datasheet.py \
+	  --run build/signoff/megref "signoff run signoff/megref.toml on commit $(COMMIT)" \
+	  --run build/signoff/megref_core "signoff run signoff/megref_core.toml on commit $(COMMIT)"

@@ -1,0 +1,532 @@
+"""Datasheet plots and characteristics table."""
+import argparse
+import csv
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DATASHEET = ROOT / "doc" / "datasheet.md"
+LIMITS = (ROOT / "signoff" / "megref.limits.toml", ROOT / "signoff" / "megref_core.limits.toml")
+PROJECT_CONFIG = ROOT / "signoff" / "megref.toml"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SWEEP_HEADER = ["temp_c", "output", "transistor_a", "model_a"]
+OUTPUTS = ("isrc0", "isrc1", "isnk0", "isnk1")
+PLOTS = ("temperature", "trim", "compliance", "startup", "loop")
+WIDTH_IN, HEIGHT_IN, DPI = 7.0, 4.5, 100
+
+CORNER_COLOURS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ff_hot": "#c0392b"}
+UNITS = {"%": "%", "ppm/C": "ppm/°C", "%/V": "%/V", "us": "µs", "deg": "°", "uA": "µA", "ns": "ns", "mV": "mV"}
+TYPICAL = {"corner": "tt", "temp": 27.0, "vdd": 1.8, "code": 32.0}
+
+# Short names for the table; a row not listed here shows its own description.
+CHARACTERISTICS = {
+    "func_typical": "Output at code 32, 27 °C, 1.8 V, error against 10 µA",
+    "func_corners": "Output after trim at each corner's own temperature and supply, error against 10 µA",
+    "accuracy": "Output after trim over −40 to 85 °C, 1.62 to 1.98 V and 0.4 V to vdd − 0.4 V, "
+                "30 mismatch samples a corner, error against 10 µA",
+    "trim_step_min": "Smallest trim step",
+    "trim_step_max": "Largest trim step",
+    "trim_range_up": "Trim range above code 32",
+    "trim_range_down": "Trim range below code 32",
+    "tc": "Temperature coefficient after trim, box method, −40 to 85 °C",
+    "tc_stretch": "Temperature coefficient after trim, stretch goal",
+    "line": "Line sensitivity, 1.62 to 1.98 V",
+    "match": "Output-to-output mismatch σ after trim, 30 samples a corner",
+    "startup": "Start-up to within 1 % after a 10 µs supply ramp, codes 0 and 63",
+    "loop_pm": "OTA loop phase margin, codes 0, 32 and 63",
+    "quiescent": "Quiescent current, outputs excluded",
+    "model": "Verilog-A model against transistors, −40 to 85 °C",
+    "logic_bench": "Decoder self-checking bench, failures over every code",
+    "logic_reset": "Decoder outputs unknown after reset",
+    "flow_violations": "Decoder routing and DRC violations",
+    "flow_setup": "Decoder worst setup slack, slow and fast corners, 5 % derate",
+    "flow_hold": "Decoder worst hold slack, slow and fast corners, 5 % derate",
+    "core_pm": "Phase margin of the drawn core alone, codes 0, 32 and 63",
+    "startup_state": "Final output after the supply ramp against the working operating point",
+    "startup_margin": "Start-up release margin, node a above the sense pnp",
+    "compliance": "Output change over 0.4 V to vdd − 0.4 V from its mid-rail value, code 32",
+}
+
+# Benches that simulate no transistor netlist, and the model bench, name their own source.
+BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout", "model": "model against transistors"}
+
+BEGIN = "<!-- BEGIN {name}: written by tools/plot_datasheet.py; edit the script, not this block -->"
+END = "<!-- END {name} -->"
+
+
+class DataError(RuntimeError):
+    """A run folder or file that can't give what the datasheet needs."""
+
+
+# run folders and their files
+
+class Run:
+    def __init__(self, folder, label, key):
+        folder = pathlib.Path(folder)
+        if (folder / "spec" / "values.csv").is_file() or not (folder / "values.csv").is_file():
+            folder = folder / "spec"
+        self.spec = folder
+        self.label = label
+        self.key = key
+        self.values = read_values(folder / "values.csv")
+
+    def points(self, bench):
+        """{point folder name: path} of one bench's runs."""
+        place = self.spec / bench
+        if not place.is_dir():
+            return {}
+        return {path.name: path for path in sorted(place.iterdir()) if path.is_dir()}
+
+
+def read_values(path):
+    """Rows of a sign-off run's values.csv as dicts, with value as a float."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing; give the folder of a signoff run or signoff sim (its --out)")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DataError(f"{path}: the first line is {lines[0] if lines else 'missing'}, not {','.join(VALUES_HEADER)}")
+    entries = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            raise DataError(f"{path}:{number}: {len(fields)} fields where {len(VALUES_HEADER)} belong")
+        entry = dict(zip(VALUES_HEADER, fields))
+        try:
+            entry["value"] = float(entry["value"])
+        except ValueError:
+            raise DataError(f"{path}:{number}: value {entry['value']!r} is not a number") from None
+        if not math.isfinite(entry["value"]) or not entry["row"] or not entry["where"]:
+            raise DataError(f"{path}:{number}: {fields} is not a finite value with its row and conditions")
+        entries.append(entry)
+    if not entries:
+        raise DataError(f"{path} holds no value")
+    return entries
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing; the bench writes it, so rerun the bench on this commit")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != names:
+        raise DataError(f"{path}: columns {lines[0] if lines else 'none'}, expected {names}")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise DataError(f"{path}:{number}: a field is not a number") from None
+        if len(numbers) != len(names) or not all(map(math.isfinite, numbers)):
+            raise DataError(f"{path}:{number}: {len(numbers)} values where {len(names)} finite ones belong")
+        for name, value in zip(names, numbers):
+            columns[name].append(value)
+    if len(lines) < 3:
+        raise DataError(f"{path} holds fewer than two points")
+    return columns
+
+
+def read_sweep(path):
+    """The model bench's sweep.csv as {output: (temperatures, transistor, model)}, sorted by temperature."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing; the model bench writes it into each of its run folders")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != SWEEP_HEADER:
+        raise DataError(f"{path}: the first line is {lines[0] if lines else 'missing'}, not {','.join(SWEEP_HEADER)}")
+    found = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(SWEEP_HEADER):
+            raise DataError(f"{path}:{number}: {len(fields)} fields where {len(SWEEP_HEADER)} belong")
+        try:
+            temp, transistor, model = float(fields[0]), float(fields[2]), float(fields[3])
+        except ValueError:
+            raise DataError(f"{path}:{number}: {fields} holds a field that is not a number") from None
+        if not all(map(math.isfinite, (temp, transistor, model))) or not fields[1]:
+            raise DataError(f"{path}:{number}: {fields} is not a finite point of a named output")
+        found.setdefault(fields[1], []).append((temp, transistor, model))
+    if not found:
+        raise DataError(f"{path} holds no point")
+    sweep = {}
+    for output, points in found.items():
+        if len(points) < 2:
+            raise DataError(f"{path}: output {output} has fewer than two temperatures")
+        points.sort()
+        sweep[output] = tuple(list(column) for column in zip(*points))
+    return sweep
+
+
+def parse_point(name):
+    """Corner and conditions of a run folder's name, such as ss_cold_temp_-40 or tt_code_32_temp_27."""
+    conditions = {}
+    while match := re.search(r"_(temp|vdd|code)_(-?[\d.]+(?:e[-+]?\d+)?)$", name):
+        conditions[match[1]] = float(match[2])
+        name = name[:match.start()]
+    return name, conditions
+
+
+def own_conditions(corners, points):
+    """The run folders of one bench at each corner's own temperature, as {corner: path}."""
+    chosen = {}
+    for point, path in points.items():
+        corner, conditions = parse_point(point)
+        if corner not in corners:
+            continue
+        if "temp" in conditions and abs(conditions["temp"] - corners[corner]["temp"]) > 0.01:
+            continue
+        chosen[corner] = path
+    return chosen
+
+
+def locked_corners():
+    with open(LIMITS[0], "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_label(corners, corner):
+    return f"{corner}, {corners[corner]['vdd']:g} V, {corners[corner]['temp']:g} °C"
+
+
+def bench_runs(runs, bench, corners, own=True):
+    """(run, {corner: run folder}) of the first run that holds this bench at every corner."""
+    for run in runs:
+        points = run.points(bench)
+        chosen = own_conditions(corners, points) if own else points
+        if own and set(chosen) == set(corners):
+            return run, {corner: chosen[corner] for corner in corners}
+        if not own and chosen:
+            return run, chosen
+    held = [f"{run.spec}: {', '.join(run.points(bench)) or 'none'}" for run in runs]
+    raise DataError(f"no run holds bench {bench} at {', '.join(corners)} at their own temperatures ({'; '.join(held)})")
+
+
+def netlist_source(folder):
+    """Whether a run simulated the extracted core or the schematic, from the cells that signoff gave it."""
+    cells = pathlib.Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise DataError(f"{cells} is missing, so the source of this run's figures is unknown")
+    extracted = re.findall(r"(?m)^\* (\S+), extracted by Magic", cells.read_text())
+    return "extracted core" if "megref_core" in extracted else "schematic"
+
+
+def bench_source(run, bench):
+    if bench in BENCH_SOURCES:
+        source = BENCH_SOURCES[bench]
+        if bench == "model":
+            points = run.points(bench)
+            if not points:
+                raise DataError(f"{run.spec} holds values of the model bench but none of its run folders")
+            source += f" ({netlist_source(next(iter(points.values())))})"
+        return source
+    points = run.points(bench)
+    if not points:
+        raise DataError(f"{run.spec} holds values of bench {bench} but none of its run folders")
+    sources = {netlist_source(path) for path in points.values()}
+    return " and ".join(sorted(sources))
+
+
+# plots
+
+def new_figure(rows=1):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3})
+    figure, axes = plt.subplots(rows, 1, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, sharex=rows > 1)
+    return figure, axes
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    import matplotlib.pyplot as plt
+    plt.close(figure)
+    print(f"plot_datasheet: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} "
+          f"({path.stat().st_size // 1024} kB)", flush=True)
+
+
+def plot_temperature(runs, corners, out):
+    run, folders = bench_runs(runs, "model", corners, own=False)
+    missing = [corner for corner in corners if corner not in folders]
+    if missing:
+        raise DataError(f"{run.spec / 'model'} has no run folder for {', '.join(missing)}")
+    figure, axes = new_figure()
+    for corner in corners:
+        sweep = read_sweep(folders[corner] / "sweep.csv")
+        colour = CORNER_COLOURS.get(corner)
+        for index, (output, (temps, transistor, model)) in enumerate(sorted(sweep.items())):
+            axes.plot(temps, [1e6 * value for value in transistor], color=colour, linewidth=1.2,
+                      label=f"{corner}, transistors" if index == 0 else None)
+            axes.plot(temps, [1e6 * value for value in model], color=colour, linewidth=1.0, linestyle="--",
+                      label=f"{corner}, model" if index == 0 else None)
+    axes.axhline(10, color="#888888", linewidth=0.8)
+    axes.set_xlabel("Temperature (°C)")
+    axes.set_ylabel("Trimmed output (µA)")
+    axes.legend(ncol=3, fontsize=8)
+    save(figure, out / "datasheet_temperature.png")
+    return run, bench_source(run, "model")
+
+
+def plot_trim(runs, corners, out):
+    run, folders = bench_runs(runs, "trim", corners)
+    figure, axes = new_figure()
+    for corner, folder in folders.items():
+        columns = read_columns(folder / "trim.dat", ["code_axis", *OUTPUTS])
+        if len(columns["code_axis"]) != 64:
+            raise DataError(f"{folder / 'trim.dat'} holds {len(columns['code_axis'])} codes, not 64")
+        for index, output in enumerate(OUTPUTS):
+            axes.plot(columns["code_axis"], [1e6 * value for value in columns[output]],
+                      color=CORNER_COLOURS.get(corner), linewidth=1.0,
+                      linestyle="-" if output.startswith("isrc") else ":",
+                      label=corner_label(corners, corner) if index == 0 else None)
+    axes.axhline(10, color="#888888", linewidth=0.8)
+    axes.set_xlabel("Trim code")
+    axes.set_ylabel("Output current (µA)")
+    axes.set_xlim(0, 63)
+    axes.legend(title="sources solid, sinks dotted", fontsize=8)
+    save(figure, out / "datasheet_trim.png")
+    return run, bench_source(run, "trim")
+
+
+def plot_compliance(runs, corners, out):
+    run, folders = bench_runs(runs, "compliance", corners)
+    figure, axes = new_figure()
+    names = ["time", "v(out)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
+    for corner, folder in folders.items():
+        columns = read_columns(folder / "compliance.dat", names)
+
+        # keep the rising ramp, and compare with the mid-rail start
+        bottom = min(range(len(columns["v(out)"])), key=columns["v(out)"].__getitem__)
+        voltage = columns["v(out)"][bottom:]
+        for index, name in enumerate(OUTPUTS):
+            current = columns[f"i(vm_{name[1:]})"]
+            if current[0] <= 0:
+                raise DataError(f"{folder / 'compliance.dat'}: {name} carries {current[0]} A at mid-rail")
+            change = [100 * (value / current[0] - 1) for value in current[bottom:]]
+            axes.plot(voltage, change, color=CORNER_COLOURS.get(corner), linewidth=1.0,
+                      linestyle="-" if name.startswith("isrc") else ":",
+                      label=corner_label(corners, corner) if index == 0 else None)
+        axes.axvline(corners[corner]["vdd"] - 0.4, color=CORNER_COLOURS.get(corner), linewidth=0.6, alpha=0.6)
+    axes.axvline(0.4, color="#888888", linewidth=0.6)
+    axes.set_ylim(-1.0, 1.0)
+    axes.set_xlabel("Output voltage (V)")
+    axes.set_ylabel("Change from the mid-rail value (%)")
+    axes.legend(title="sources solid, sinks dotted", fontsize=8, loc="lower center")
+    save(figure, out / "datasheet_compliance.png")
+    return run, bench_source(run, "compliance")
+
+
+def plot_startup(runs, corners, out):
+    run, folders = bench_runs(runs, "startup", corners)
+    figure, (supply_axes, current_axes) = new_figure(rows=2)
+    names = ["time", "v(vdd)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
+    for corner, folder in folders.items():
+        colour = CORNER_COLOURS.get(corner)
+        for code, style in ((0, "-"), (63, "--")):
+            columns = read_columns(folder / f"startup_code{code}.dat", names)
+            time = [1e6 * value for value in columns["time"]]
+            if code == 0:
+                supply_axes.plot(time, columns["v(vdd)"], color=colour, linewidth=1.0,
+                                 label=corner_label(corners, corner))
+            for index, name in enumerate(OUTPUTS):
+                current_axes.plot(time, [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]],
+                                  color=colour, linewidth=0.9, linestyle=style,
+                                  label=f"{corner}, code {code}" if index == 0 else None)
+    current_axes.axvline(20, color="#888888", linewidth=0.8)
+    supply_axes.set_ylabel("vdd (V)")
+    supply_axes.legend(fontsize=8, loc="lower right")
+    current_axes.set_ylim(0, 20)
+    current_axes.set_xlabel("Time from the start of the supply ramp (µs)")
+    current_axes.set_ylabel("Outputs (µA)")
+    current_axes.legend(ncol=3, fontsize=7, loc="upper right")
+    save(figure, out / "datasheet_startup.png")
+    return run, bench_source(run, "startup")
+
+
+def plot_loop(runs, corners, out):
+    run, folders = bench_runs(runs, "loop", corners)
+    figure, (gain_axes, phase_axes) = new_figure(rows=2)
+    for corner, folder in folders.items():
+        colour = CORNER_COLOURS.get(corner)
+        for code, style in ((0, "-"), (32, "--"), (63, ":")):
+            columns = read_columns(folder / f"loop_code{code}.dat", ["frequency", "gain_db", "phase"])
+            label = f"{corner}, code {code}"
+            gain_axes.semilogx(columns["frequency"], columns["gain_db"], color=colour, linestyle=style,
+                               linewidth=1.0, label=label)
+            phase_axes.semilogx(columns["frequency"], columns["phase"], color=colour, linestyle=style,
+                                linewidth=1.0)
+    gain_axes.axhline(0, color="#888888", linewidth=0.8)
+    phase_axes.axhline(-135, color="#888888", linewidth=0.8)
+    phase_axes.set_ylim(-360, 20)
+    phase_axes.set_yticks([-360, -270, -180, -135, -90, 0])
+    gain_axes.set_ylabel("Loop gain (dB)")
+    phase_axes.set_ylabel("Loop phase (°)")
+    phase_axes.set_xlabel("Frequency (Hz)")
+    gain_axes.legend(ncol=3, fontsize=7, loc="lower left")
+    save(figure, out / "datasheet_loop.png")
+    return run, bench_source(run, "loop")
+
+
+CAPTIONS = {
+    "temperature": ("datasheet_temperature.png", "Trimmed output against temperature at the three corners, "
+                    "transistors (solid) and the Verilog-A model (dashed), every output", "model"),
+    "trim": ("datasheet_trim.png", "Output against trim code at the three corners, every output, "
+             "27 °C at tt, −40 °C at ss_cold and 85 °C at ff_hot", "trim"),
+    "compliance": ("datasheet_compliance.png", "Change of each output with its own voltage at code 32, against its "
+                   "value at vdd/2. The compliance range runs from 0.4 V to the corner's vdd − 0.4 V (thin lines)",
+                   "compliance"),
+    "startup": ("datasheet_startup.png", "Start-up from a 10 µs supply ramp at codes 0 (solid) and 63 (dashed), "
+                "every output, each corner at its own temperature. The line at 20 µs is the specification's limit",
+                "startup"),
+    "loop": ("datasheet_loop.png", "Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, "
+             "each corner at its own temperature. The line at −135° marks the specification's 45° phase margin",
+             "loop"),
+}
+PLOTTERS = {"temperature": plot_temperature, "trim": plot_trim, "compliance": plot_compliance,
+            "startup": plot_startup, "loop": plot_loop}
+
+
+# characteristics table
+
+def spec_rows():
+    """Every locked row, then the project's own rows that a reader needs."""
+    rows = []
+    for path in LIMITS:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    with open(PROJECT_CONFIG, "rb") as handle:
+        rows += [row for row in tomllib.load(handle).get("spec", []) if not row["name"].endswith("_released")]
+    return rows
+
+
+def is_typical(where):
+    corner, _, rest = where.partition(" ")
+    if corner.rstrip(",") != TYPICAL["corner"]:
+        return False
+    for name, value in re.findall(r"(\w+)=(\S+)", rest):
+        if name in TYPICAL and abs(float(value) - TYPICAL[name]) > 1e-9:
+            return False
+    return True
+
+
+SUPERSCRIPTS = str.maketrans("-0123456789", "⁻⁰¹²³⁴⁵⁶⁷⁸⁹")
+
+
+def number(value):
+    text = f"{value:.4g}"
+    if "e" in text:
+        mantissa, exponent = text.split("e")
+        text = f"{float(mantissa):.2g}·10" + str(int(exponent)).translate(SUPERSCRIPTS)
+    return text.replace("-", "−")
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {number(row['min'])}")
+    if "max" in row:
+        parts.append(f"≤ {number(row['max'])}")
+    text = " and ".join(parts)
+    if row.get("statistic") == "sigma":
+        text = "σ " + text
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def table(runs):
+    lines = ["| Characteristic | Limit | Min | Typ | Max | Unit | Source | Run |", "|---|---|---|---|---|---|---|---|"]
+    for row in spec_rows():
+        name = row["name"]
+        unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
+        holder = next((run for run in runs if any(entry["row"] == name for entry in run.values)), None)
+        description = CHARACTERISTICS.get(name, row.get("about", name))
+        if holder is None:
+            lines.append(f"| {description} ({name}) | {limit_text(row)} | not measured in these runs | | | {unit} | | |")
+            continue
+        entries = [entry for entry in holder.values if entry["row"] == name]
+        values = [entry["value"] for entry in entries]
+        typical = [entry["value"] for entry in entries if is_typical(entry["where"])]
+        typ = number(sum(typical) / len(typical)) if typical else "–"
+        source = bench_source(holder, row["figure"].partition(".")[0])
+        lines.append(f"| {description} ({name}) | {limit_text(row)} | {number(min(values))} | {typ} | "
+                     f"{number(max(values))} | {unit} | {source} | {holder.key} |")
+    return lines
+
+
+def runs_text(runs):
+    return [f"Run {run.key}: {run.label} (`{run.spec.parent.relative_to(ROOT) if run.spec.parent.is_relative_to(ROOT) else run.spec.parent}`)."
+            for run in runs]
+
+
+# datasheet blocks
+
+def replace_block(text, name, lines):
+    begin, end = BEGIN.format(name=name), END.format(name=name)
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise DataError(f"{DATASHEET} needs exactly one line {begin!r} and one {end!r}")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    return head + begin + "\n" + "\n".join(lines) + "\n" + end + tail
+
+
+def figure_lines(made, runs):
+    lines = []
+    for number_, plot in enumerate(PLOTS, start=1):
+        image, caption, bench = CAPTIONS[plot]
+        if plot not in made:
+            lines += [f"Figure {number_} ({image}) was not made from these runs.", ""]
+            continue
+        run, source = made[plot]
+        lines += [f"![{caption}]({image})", "",
+                  f"*Figure {number_}. {caption}. From the {bench} bench in run {run.key}, {source}.*", ""]
+    return lines + runs_text(runs)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Make the datasheet's plots and fill its characteristics table "
+                                     "from sign-off runs.")
+    parser.add_argument("--run", nargs=2, action="append", required=True, metavar=("FOLDER", "LABEL"),
+                        help="a signoff run or signoff sim output folder and the words that name the run")
+    parser.add_argument("--skip", action="append", default=[], choices=PLOTS,
+                        help="leave a plot out, and say so in the datasheet")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
+    parser.add_argument("--datasheet", default=str(DATASHEET))
+    args = parser.parse_args(argv)
+
+    try:
+        runs = [Run(folder, label, chr(ord("A") + index)) for index, (folder, label) in enumerate(args.run)]
+        corners = locked_corners()
+        out = pathlib.Path(args.out).resolve()
+        out.mkdir(parents=True, exist_ok=True)
+
+        # plots
+        made = {}
+        for plot in PLOTS:
+            if plot in args.skip:
+                print(f"plot_datasheet: {plot} left out", flush=True)
+                continue
+            print(f"plot_datasheet: plotting {plot}", flush=True)
+            made[plot] = PLOTTERS[plot](runs, corners, out)
+
+        # table and captions
+        path = pathlib.Path(args.datasheet)
+        if not path.is_file():
+            raise DataError(f"{path} is missing")
+        text = path.read_text()
+        text = replace_block(text, "characteristics", table(runs) + [""] + runs_text(runs))
+        text = replace_block(text, "figures", figure_lines(made, runs))
+        path.write_text(text)
+        print(f"plot_datasheet: wrote the characteristics table and {len(made)} figures into {path.name}")
+    except DataError as error:
+        print(f"plot_datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -67,7 +67,8 @@ The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml`
 
 You need the tools of this machine image: ngspice, Yosys, Magic, Netgen, KLayout, the sky130A PDK under
 `$PDK_ROOT`, Python 3 with the packages in `requirements.txt` (gdstk draws the core), and `signoff`, the
-sign-off command that this project needs.
+sign-off command that this project needs. The datasheet's plots also need matplotlib, which is listed
+apart in `doc/requirements.txt` because CI does not make them.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
 left is on the pending list.
 
@@ -92,7 +93,7 @@ Run the tests:
 | `megref/` | the production trim procedure |
 | `tools/` | gm/ID tables, generators and the trim-parameter fit |
 | `signoff/` | the two sign-off configurations (`megref.toml` for the macro, `megref_core.toml` for the drawn core), their locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | the datasheet and its plots, the design review table and design notes |
 
 ## Layout
 
@@ -134,6 +135,7 @@ missing, not a number, not positive, or outside the trim range is refused with a
 | `make iq-hot` | the released start-up's current into vgp at ff, 85 °C |
 | `make crossings` | each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.62 V, passives against transistors) |
 | `make layout-plot` | the layout picture `doc/megref_core_layout.png`, with KLayout's Python (`$PYTHON_EXE`) |
+| `make datasheet-plots COMMIT=...` | the datasheet's plots and characteristics table from the sign-off runs under `build/signoff/` of that commit |
 
 Their latest results are recorded in `doc/notes/review-runs.md` and `doc/notes/crossings.md`. Runs
 through a local model header simulate the core from its schematic, and runs through `signoff sim`
