@@ -115,6 +115,8 @@ def read_columns(path, names):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines or lines[0] != names:
         raise DataError(f"{path}: columns {lines[0] if lines else 'none'}, expected {names}")
+    if len(lines) < 3:
+        raise DataError(f"{path} holds fewer than two points")
     columns = {name: [] for name in names}
     for number, fields in enumerate(lines[1:], start=2):
         try:
@@ -125,8 +127,6 @@ def read_columns(path, names):
             raise DataError(f"{path}:{number}: {len(numbers)} values where {len(names)} finite ones belong")
         for name, value in zip(names, numbers):
             columns[name].append(value)
-    if len(lines) < 3:
-        raise DataError(f"{path} holds fewer than two points")
     return columns
 
 
@@ -190,7 +190,7 @@ def locked_corners():
 
 
 def corner_label(corners, corner):
-    return f"{corner}, {corners[corner]['vdd']:g} V, {corners[corner]['temp']:g} °C"
+    return f"{corner}, {corners[corner]['vdd']:g} V, {corners[corner]['temp']:g} °C".replace("-", "−")
 
 
 def bench_runs(runs, bench, corners, own=True):
@@ -203,7 +203,7 @@ def bench_runs(runs, bench, corners, own=True):
         if not own and chosen:
             return run, chosen
     held = [f"{run.spec}: {', '.join(run.points(bench)) or 'none'}" for run in runs]
-    raise DataError(f"no run holds bench {bench} at {', '.join(corners)} at their own temperatures ({'; '.join(held)})")
+    raise DataError(f"no run holds bench {bench} at every corner ({'; '.join(held)})")
 
 
 def netlist_source(folder):
@@ -233,10 +233,16 @@ def bench_source(run, bench):
 
 # plots
 
-def new_figure(rows=1):
+def pyplot():
+    # Import matplotlib only when plotting, so that the readers and their tests work without it.
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
+
+
+def new_figure(rows=1):
+    plt = pyplot()
     plt.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3})
     figure, axes = plt.subplots(rows, 1, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, sharex=rows > 1)
     return figure, axes
@@ -245,8 +251,7 @@ def new_figure(rows=1):
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=DPI)
-    import matplotlib.pyplot as plt
-    plt.close(figure)
+    pyplot().close(figure)
     print(f"plot_datasheet: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} "
           f"({path.stat().st_size // 1024} kB)", flush=True)
 
@@ -374,17 +379,17 @@ def plot_loop(runs, corners, out):
 
 
 CAPTIONS = {
-    "temperature": ("datasheet_temperature.png", "Trimmed output against temperature at the three corners, "
+    "temperature": ("datasheet_temperature.png", "Output against temperature", "Trimmed output against temperature at the three corners, "
                     "transistors (solid) and the Verilog-A model (dashed), every output", "model"),
-    "trim": ("datasheet_trim.png", "Output against trim code at the three corners, every output, "
+    "trim": ("datasheet_trim.png", "Output against trim code", "Output against trim code at the three corners, every output, "
              "27 °C at tt, −40 °C at ss_cold and 85 °C at ff_hot", "trim"),
-    "compliance": ("datasheet_compliance.png", "Change of each output with its own voltage at code 32, against its "
+    "compliance": ("datasheet_compliance.png", "Output against output voltage", "Change of each output with its own voltage at code 32, against its "
                    "value at vdd/2. The compliance range runs from 0.4 V to the corner's vdd − 0.4 V (thin lines)",
                    "compliance"),
-    "startup": ("datasheet_startup.png", "Start-up from a 10 µs supply ramp at codes 0 (solid) and 63 (dashed), "
+    "startup": ("datasheet_startup.png", "Start-up", "Start-up from a 10 µs supply ramp at codes 0 (solid) and 63 (dashed), "
                 "every output, each corner at its own temperature. The line at 20 µs is the specification's limit",
                 "startup"),
-    "loop": ("datasheet_loop.png", "Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, "
+    "loop": ("datasheet_loop.png", "Loop gain and phase", "Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, "
              "each corner at its own temperature. The line at −135° marks the specification's 45° phase margin",
              "loop"),
 }
@@ -476,15 +481,16 @@ def replace_block(text, name, lines):
 
 def figure_lines(made, runs):
     lines = []
-    for number_, plot in enumerate(PLOTS, start=1):
-        image, caption, bench = CAPTIONS[plot]
+    for index, plot in enumerate(PLOTS, start=1):
+        image, title, caption, bench = CAPTIONS[plot]
         if plot not in made:
-            lines += [f"Figure {number_} ({image}) was not made from these runs.", ""]
+            lines += [f"Figure {index} ({title.lower()}, from the {bench} bench) was left out of this update.", ""]
             continue
         run, source = made[plot]
-        lines += [f"![{caption}]({image})", "",
-                  f"*Figure {number_}. {caption}. From the {bench} bench in run {run.key}, {source}.*", ""]
-    return lines + runs_text(runs)
+        lines += [f"![{title}]({image})", "",
+                  f"*Figure {index}. {caption}. From the {bench} bench in run {run.key}, {source}.*", ""]
+    used = {run.key for run, _ in made.values()}
+    return lines + runs_text([run for run in runs if run.key in used])
 
 
 def main(argv=None):
