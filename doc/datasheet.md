@@ -1,0 +1,173 @@
+# Megref datasheet
+
+Megref is a trimmed bias-current macro for SKY130. It gives you four 10 µA currents, two sourced
+(isrc0, isrc1) and two sunk (isnk0, isnk1), for the bias mirrors of an LNA, a mixer and a filter. A
+Banba-style delta-VBE core makes one current that is nearly flat over temperature, a 6-bit trim on
+pins scales the core's resistors, and cascoded mirrors copy the result to the outputs. The current
+is set once in production from one reading of isrc0.
+
+## Using megref
+
+### Supply
+
+Megref runs from one supply of 1.62 to 1.98 V over −40 to 85 °C. It has no enable pin and starts by
+itself when the supply comes up. Its own start-up circuit holds the core until the core's working
+state is reached and then lets go, so you need no reset or power-good signal. Its quiescent current,
+which excludes the two sourced outputs, is given in the characteristics.
+
+### Trim in production
+
+Every part is trimmed once, at 27 °C and 1.8 V:
+
+1. Set the trim pins to code 32 (trim5 high, trim0 to trim4 low).
+2. Measure isrc0 with the pin held at 0.9 V, for example by a source-measure unit.
+3. Give the reading in amperes to the trim procedure, which prints the code to program:
+
+       python3 -m megref.trim 9.87e-6
+
+4. Program that code into whatever drives the trim pins in your design (fuses or a register).
+
+The procedure predicts every code's current from the one reading and picks the code nearest
+10 µA. It counts the shift of the core's VEB with current, because a plain 1/R scaling errs by up
+to 0.45 %. A reading from about 7.0 to 13.1 µA can be trimmed. Outside that range, or when the
+reading is not a positive number, the procedure prints an error and exits with status 2, and the
+part should be rejected.
+
+### Outputs and loading
+
+Each output is a cascoded mirror. It holds its current within the characteristics below while its
+pin stays between 0.4 V and vdd − 0.4 V, which is the outputs' compliance range. Outside that range
+the output's current falls off, as the compliance plot shows. Sourced outputs are meant to feed an
+nMOS mirror input and sunk outputs a pMOS mirror input. The testbenches load each source with an
+nMOS diode (nfet_01v8, w = 4 µm, l = 1 µm) and 1 pF, and each sink with a pMOS diode (pfet_01v8,
+w = 8 µm, l = 1 µm) and 1 pF on a supply of its own. The accuracy, temperature-coefficient and compliance
+figures hold the outputs at set voltages instead.
+
+### Trim pins
+
+Code 0 gives the lowest current and code 63 the highest, and every step raises the current. The pins have no
+pull-up or pull-down, so each one must be driven or tied. Their decoder is combinational logic
+from the kit's standard cells, so a new code acts as soon as the pins change. The characteristics
+assume a static code.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | ground | |
+| trim0 to trim5 | input | trim code in CMOS levels from vdd, trim0 the least significant bit |
+| isrc0, isrc1 | output | 10 µA sourced, compliance 0.4 V to vdd − 0.4 V |
+| isnk0, isnk1 | output | 10 µA sunk, compliance 0.4 V to vdd − 0.4 V |
+
+## Electrical characteristics
+
+Each row below is a row of the specification, judged by the sign-off, or one of the project's own
+rows that you may need. The figures are simulated at three corners:
+
+| Corner | Transistors | Resistors and capacitors | Supply | Temperature |
+|---|---|---|---|---|
+| tt | typical | typical | 1.8 V | 27 °C |
+| ss_cold | slow | high | 1.62 V | −40 °C |
+| ff_hot | fast | low | 1.98 V | 85 °C |
+
+Rows that list temperatures also run at −40, 27 and 85 °C within each corner. Min and max are over
+every corner, temperature, trim code and mismatch sample that the row runs. Typ is the figure at
+tt, 27 °C, 1.8 V and code 32, or the mean over the samples at tt where the row runs mismatch
+samples. The errors are magnitudes against 10 µA, so min is the best case's worst output.
+
+The source column tells whether a figure comes from the macro with its drawn core extracted
+(capacitance only) and every other block from its schematic ("extracted core"), from the schematic
+alone, or from the Verilog-A model. The run column names the sign-off run that made it.
+
+<!-- BEGIN characteristics: written by tools/plot_datasheet.py; edit the script, not this block -->
+| Characteristic | Limit | Min | Typ | Max | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Output at code 32, 27 °C, 1.8 V, error against 10 µA (func_typical) | ≤ 5 | 0.04003 | 0.04003 | 0.04003 | % | extracted core | A |
+| Output after trim at each corner's own temperature and supply, error against 10 µA (func_corners) | ≤ 5 | 0.1481 | 0.1481 | 1.256 | % | extracted core | A |
+| Output after trim over −40 to 85 °C, 1.62 to 1.98 V and 0.4 V to vdd − 0.4 V, 30 mismatch samples a corner, error against 10 µA (accuracy) | ≤ 5 | not measured in these runs | | | % | | |
+| Smallest trim step (trim_step_min) | ≥ 0.4 | 0.7459 | 0.7485 | 0.75 | % | extracted core | A |
+| Largest trim step (trim_step_max) | ≤ 1.6 | 1.384 | 1.387 | 1.391 | % | extracted core | A |
+| Trim range above code 32 (trim_range_up) | ≥ 15 | 42.96 | 43.01 | 43.01 | % | extracted core | A |
+| Trim range below code 32 (trim_range_down) | ≥ 15 | 23.68 | 23.74 | 23.77 | % | extracted core | A |
+| Temperature coefficient after trim, box method, −40 to 85 °C (tc) | ≤ 300 | 42.45 | 42.45 | 42.45 | ppm/°C | extracted core | A |
+| Temperature coefficient after trim, stretch goal (tc_stretch) | ≤ 150 (stretch) | 42.45 | 42.45 | 42.45 | ppm/°C | extracted core | A |
+| Line sensitivity, 1.62 to 1.98 V (line) | ≤ 2 | 0.03635 | 0.06773 | 0.3652 | %/V | extracted core | A |
+| Output-to-output mismatch σ after trim, 30 samples a corner (match) | σ ≤ 1 | not measured in these runs | | | % | | |
+| Start-up to within 1 % after a 10 µs supply ramp, codes 0 and 63 (startup) | ≤ 20 | 11.03 | 11.45 | 11.75 | µs | extracted core | A |
+| OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45 | 61.75 | 68.48 | 73.71 | ° | extracted core | A |
+| Quiescent current, outputs excluded (quiescent) | ≤ 60 | 20.05 | 20.05 | 20.05 | µA | extracted core | A |
+| Verilog-A model against transistors, −40 to 85 °C (model) | ≤ 2 | not measured in these runs | | | % | | |
+| Decoder self-checking bench, failures over every code (logic_bench) | ≤ 0 | not measured in these runs | | |  | | |
+| Decoder outputs unknown after reset (logic_reset) | ≤ 0 | not measured in these runs | | |  | | |
+| Decoder routing and DRC violations (flow_violations) | ≤ 0 | not measured in these runs | | |  | | |
+| Decoder worst setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 | not measured in these runs | | | ns | | |
+| Decoder worst hold slack, slow and fast corners, 5 % derate (flow_hold) | ≥ 0 | not measured in these runs | | | ns | | |
+| Phase margin of the drawn core alone, codes 0, 32 and 63 (core_pm) | ≥ 45 | 61.75 | 70.28 | 79.12 | ° | extracted core | B |
+| Final output after the supply ramp against the working operating point (startup_state) | ≤ 1 | 6.2·10⁻⁶ | 2.2·10⁻⁵ | 3.8·10⁻⁵ | % | extracted core | A |
+| Start-up release margin, node a above the sense pnp (startup_margin) | ≥ 20 | 32.83 | 50.02 | 65.27 | mV | extracted core | A |
+| Output change over 0.4 V to vdd − 0.4 V from its mid-rail value, code 32 (compliance) | ≤ 0.2 | 0.09349 | 0.09349 | 0.188 | % | extracted core | A |
+
+Run A: `signoff sim signoff/megref.toml func accuracy trim tc line startup loop iq compliance --samples 0` on commit a77d34f, without the rows that run mismatch samples (`build/sim/datasheet`).
+Run B: `signoff sim signoff/megref_core.toml core` on commit e5d7867 (`build/sim/datasheet_core`).
+<!-- END characteristics -->
+
+## Not characterised
+
+The following are not characterised, and no figure above covers them:
+
+- Noise of the outputs. No noise analysis has been run.
+- Power-supply rejection at any frequency other than DC. The line sensitivity row is a DC figure.
+- A power-down mode. Megref has no power-down pin yet. One with a defined wake-up time will follow
+  in a later revision.
+- Changing the trim code while the outputs are in use.
+
+## Plots
+
+<!-- BEGIN figures: written by tools/plot_datasheet.py; edit the script, not this block -->
+Figure 1 (output against temperature, from the model bench) was left out of this update.
+
+![Output against trim code](datasheet_trim.png)
+
+*Figure 2. Output against trim code at the three corners, every output, 27 °C at tt, −40 °C at ss_cold and 85 °C at ff_hot. From the trim bench in run A, extracted core.*
+
+![Output against output voltage](datasheet_compliance.png)
+
+*Figure 3. Change of each output with its own voltage at code 32, against its value at vdd/2. The compliance range runs from 0.4 V to the corner's vdd − 0.4 V (thin lines). From the compliance bench in run A, extracted core.*
+
+![Start-up](datasheet_startup.png)
+
+*Figure 4. Start-up from a 10 µs supply ramp at codes 0 (solid) and 63 (dashed), every output, each corner at its own temperature. The line at 20 µs is the specification's limit. From the startup bench in run A, extracted core.*
+
+![Loop gain and phase](datasheet_loop.png)
+
+*Figure 5. Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, each corner at its own temperature. The line at −135° marks the specification's 45° phase margin. From the loop bench in run A, extracted core.*
+
+Run A: `signoff sim signoff/megref.toml func accuracy trim tc line startup loop iq compliance --samples 0` on commit a77d34f, without the rows that run mismatch samples (`build/sim/datasheet`).
+<!-- END figures -->
+
+![Layout of megref_core](megref_core_layout.png)
+
+*The drawn core (megref_core) in 90 µm by 63 µm: the pnp array 3 × 3 with Q1 at the centre, the OTA
+and the core mirror. The picture is made from the layout by `make layout-plot`. Only the core is
+drawn. The trim network, the start-up and the distribution are simulated from their schematics.*
+
+## Making the plots and the table
+
+The plots and the characteristics table are made from the output of a sign-off run, outside CI, by
+`tools/plot_datasheet.py`. It needs matplotlib, which CI does not install:
+
+    python3 -m pip install -r doc/requirements.txt
+
+After `signoff run` on both configurations (as `.ci/run` does), give the commit that was run:
+
+    make datasheet-plots COMMIT=abc1234
+
+The script reads `spec/values.csv` of each run folder, and the files that the trim, compliance,
+startup, loop and model benches write into their own run folders. It stops with an error when a
+file is missing or cannot be read. To plot from `signoff sim` runs instead, give each output folder
+and the words that name its run:
+
+    python3 tools/plot_datasheet.py --run build/sim/datasheet "signoff sim on commit abc1234"
+
+The data files stay under `build/`, and only the PNG files are committed.
