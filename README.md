@@ -80,6 +80,8 @@ You need the tools of this machine image: ngspice, OpenVAF, Yosys, Magic, Netgen
 OpenROAD with its stock flow under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with the
 packages in `requirements.txt` (gdstk draws the core), and `signoff`, the
 sign-off command that this project needs.
+The datasheet's plots also need matplotlib, which is listed
+apart in `doc/requirements.txt` because CI does not make them.
 Only a `signoff run` that ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure
 left is on the pending list.
 
@@ -106,7 +108,7 @@ Run the tests:
 | `model/` | `megref.va`, the Verilog-A model, compiled by `make model` with OpenVAF |
 | `tools/` | gm/ID tables, generators and the trim-parameter fit |
 | `signoff/` | the two sign-off configurations (`megref.toml` for the macro, `megref_core.toml` for the drawn core), their locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | the datasheet and its plots, the design review table and design notes |
 
 ## Layout
 
@@ -235,6 +237,7 @@ as the code rises. The logic bench catches it.
 | `make logic` | the decoder's Icarus bench, as the sign-off runs it (also `signoff sim signoff/megref.toml logic`) |
 | `make flow` | the decoder through the stock OpenROAD flow, as the sign-off runs it (also `signoff sim signoff/megref.toml flow`) |
 | `make layout-plot` | the layout picture `doc/megref_core_layout.png`, with KLayout's Python (`$PYTHON_EXE`) |
+| `make datasheet-plots COMMIT=...` | the datasheet's plots and characteristics table from the sign-off runs under `build/signoff/` of that commit |
 
 Their latest results are recorded in `doc/notes/review-runs.md` and `doc/notes/crossings.md`. Runs
 through a local model header simulate the core from its schematic, and runs through `signoff sim`
