@@ -41,20 +41,17 @@ mirrors distribute the result. Production picks the trim code from one reading o
 | Routing DRC and antenna violations of the decoder (flow_violations) | 0 | 0 | |
 | Decoder setup slack with a 5 % derate (flow_setup) | ≥ 0 ns | 13.835 ns | slow (ss, −40 °C, 1.60 V) |
 | Decoder hold slack with a 5 % derate (flow_hold) | ≥ 0 ns | 0.493 ns | fast (ff, 100 °C, 1.95 V) |
+| Output change over 0.4 V to vdd − 0.4 V at code 32, a row of the project's own (compliance) | ≤ 0.2 % | 0.188 % | ss_cold |
 
 Every analog figure above is from the macro with its core drawn and extracted (capacitance only) and
-every other block from its schematic. They come from the sign-off run `signoff run signoff/megref.toml` that
-`.ci/run` made on a clean clone of commit 04b467c (2026-12-24). The accuracy row's worst sample
-differs from the CI run on the schematic core at commit ec8d631 (2.84 %, sample 13). The model row is
-the exception: it compares the model with that same circuit, but its figures come from
-`signoff sim signoff/megref.toml model --corner X` at each corner on commit bd41422, not yet from a CI run.
+every other block from its schematic. The model row compares the Verilog-A model with that same
+circuit. The decoder rows come from its RTL in Icarus and from its routed layout. Every figure comes
+from one sign-off run, `signoff run signoff/megref.toml` on commit bf1a275, made in the working
+checkout outside CI, which ended in SIGNOFF PASS after 20 min 40 s on 8 cores. It also planted the
+three faults of that configuration and caught each of them (see below).
 
-The five decoder rows come from `signoff sim signoff/megref.toml logic --corner tt` and
-`signoff sim signoff/megref.toml flow --corner tt`, run outside CI on commit f163288, and the
-same figures came from the clean run that `signoff run signoff/megref.toml --only faults` makes
-before it plants the decoder fault. No CI run has judged them yet.
-
-The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml`, in the same run:
+The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml` on the same commit,
+which ended in SIGNOFF PASS:
 
 | Item | Limit | Result |
 |---|---|---|
@@ -63,6 +60,20 @@ The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml`
 | Phase margin of the extracted core at codes 0, 32 and 63, −40, 27 and 85 °C (core_pm) | ≥ 45° | 61.7° (ff_hot, −40 °C, code 0) |
 | Planted layout fault (one Q7 emitter left off e7) | caught | caught by LVS |
 | Area, wiring capacitance | | 5,664 µm², 407 fF |
+
+### Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project. Its first lines say that
+it is a deliberate test bug.
+
+| Fault | Slip | Caught by | In run bf1a275 |
+|---|---|---|---|
+| `q7_unit_as_dummy` | one Q7 unit wired as a second dummy in both the schematic and the drawing, so the array is 1:6 and LVS still matches | model | 5.24 % at ff_hot (at most 2 %) |
+| `source_unit_pasted` | the sixth unit of source 1 pasted with the drain net of source 0 | func_typical | 16.6 % at tt (at most 5 %) |
+| `trim_reversed` | the decoder asserts sel[63 − trim] | logic_bench | 1,983 failures |
+| `q7_emitter_open` (core's configuration) | one Q7 emitter left off e7 in the drawing only | LVS | mismatch |
+
+The patches are in `tests/cases/faults/`.
 
 ## Ports
 
@@ -176,7 +187,8 @@ The model bench fits the parameters at the corner that it runs at, trims the tra
 production does, and compares the model with it from −40 to 85 °C at 1.8 V with the outputs at 0.9 V,
 and at −40, 27 and 85 °C with the outputs at 0.4 V and vdd − 0.4 V. It writes the fit to
 `model_params.json` and `model_params.spice` and both currents to `sweep.csv` in its run folder. Its
-figures, model against the transistor circuit with the core extracted, are:
+figures in the sign-off run on commit bf1a275, model against the transistor circuit with the core
+extracted, are:
 
 | Corner | Code | Worst output, −40 to 85 °C (err_max_pct) | Outputs at 0.4 V and vdd − 0.4 V (err_compliance_pct) | Supply current less the sourced outputs (quiescent_err_pct) |
 |---|---|---|---|---|

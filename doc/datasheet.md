@@ -85,7 +85,7 @@ alone, or from the Verilog-A model. The run column names the sign-off run that m
 |---|---|---|---|---|---|---|---|
 | Output at code 32, 27 °C, 1.8 V, error against 10 µA (func_typical) | ≤ 5 | 0.04003 | 0.04003 | 0.04003 | % | extracted core | A |
 | Output after trim at each corner's own temperature and supply, error against 10 µA (func_corners) | ≤ 5 | 0.1481 | 0.1481 | 1.256 | % | extracted core | A |
-| Output after trim over −40 to 85 °C, 1.62 to 1.98 V and 0.4 V to vdd − 0.4 V, 30 mismatch samples a corner, error against 10 µA (accuracy) | ≤ 5 | not measured in these runs | | | % | | |
+| Output after trim over −40 to 85 °C, 1.62 to 1.98 V and 0.4 V to vdd − 0.4 V, 30 mismatch samples a corner, error against 10 µA (accuracy) | ≤ 5 | 0.689 | 1.5 | 3.277 | % | extracted core | A |
 | Smallest trim step (trim_step_min) | ≥ 0.4 | 0.7459 | 0.7485 | 0.75 | % | extracted core | A |
 | Largest trim step (trim_step_max) | ≤ 1.6 | 1.384 | 1.387 | 1.391 | % | extracted core | A |
 | Trim range above code 32 (trim_range_up) | ≥ 15 | 42.96 | 43.01 | 43.01 | % | extracted core | A |
@@ -93,23 +93,23 @@ alone, or from the Verilog-A model. The run column names the sign-off run that m
 | Temperature coefficient after trim, box method, −40 to 85 °C (tc) | ≤ 300 | 42.45 | 42.45 | 42.45 | ppm/°C | extracted core | A |
 | Temperature coefficient after trim, stretch goal (tc_stretch) | ≤ 150 (stretch) | 42.45 | 42.45 | 42.45 | ppm/°C | extracted core | A |
 | Line sensitivity, 1.62 to 1.98 V (line) | ≤ 2 | 0.03635 | 0.06773 | 0.3652 | %/V | extracted core | A |
-| Output-to-output mismatch σ after trim, 30 samples a corner (match) | σ ≤ 1 | not measured in these runs | | | % | | |
+| Output-to-output mismatch σ after trim, 30 samples a corner (match) | σ ≤ 1 | 0.3914 | 0.3934 | 0.4036 | % | extracted core | A |
 | Start-up to within 1 % after a 10 µs supply ramp, codes 0 and 63 (startup) | ≤ 20 | 11.03 | 11.45 | 11.75 | µs | extracted core | A |
 | OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45 | 61.75 | 68.48 | 73.71 | ° | extracted core | A |
 | Quiescent current, outputs excluded (quiescent) | ≤ 60 | 20.05 | 20.05 | 20.05 | µA | extracted core | A |
-| Verilog-A model against transistors, −40 to 85 °C (model) | ≤ 2 | not measured in these runs | | | % | | |
-| Decoder self-checking bench, failures over every code (logic_bench) | ≤ 0 | not measured in these runs | | |  | | |
-| Decoder outputs unknown after reset (logic_reset) | ≤ 0 | not measured in these runs | | |  | | |
-| Decoder routing and DRC violations (flow_violations) | ≤ 0 | not measured in these runs | | |  | | |
-| Decoder worst setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 | not measured in these runs | | | ns | | |
-| Decoder worst hold slack, slow and fast corners, 5 % derate (flow_hold) | ≥ 0 | not measured in these runs | | | ns | | |
+| Verilog-A model against transistors, −40 to 85 °C (model) | ≤ 2 | 0.0553 | 0.0995 | 0.1285 | % | model against transistors (extracted core) | A |
+| Decoder self-checking bench, failures over every code (logic_bench) | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | A |
+| Decoder outputs unknown after reset (logic_reset) | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | A |
+| Decoder routing and DRC violations (flow_violations) | ≤ 0 | 0 | 0 | 0 |  | routed layout | A |
+| Decoder worst setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 | 13.84 | 13.84 | 13.84 | ns | routed layout | A |
+| Decoder worst hold slack, slow and fast corners, 5 % derate (flow_hold) | ≥ 0 | 0.493 | 0.493 | 0.493 | ns | routed layout | A |
 | Phase margin of the drawn core alone, codes 0, 32 and 63 (core_pm) | ≥ 45 | 61.75 | 70.28 | 79.12 | ° | extracted core | B |
 | Final output after the supply ramp against the working operating point (startup_state) | ≤ 1 | 6.2·10⁻⁶ | 2.2·10⁻⁵ | 3.8·10⁻⁵ | % | extracted core | A |
 | Start-up release margin, node a above the sense pnp (startup_margin) | ≥ 20 | 32.83 | 50.02 | 65.27 | mV | extracted core | A |
 | Output change over 0.4 V to vdd − 0.4 V from its mid-rail value, code 32 (compliance) | ≤ 0.2 | 0.09349 | 0.09349 | 0.188 | % | extracted core | A |
 
-Run A: `signoff sim signoff/megref.toml func accuracy trim tc line startup loop iq compliance --samples 0` on commit a77d34f, without the rows that run mismatch samples (`build/sim/datasheet`).
-Run B: `signoff sim signoff/megref_core.toml core` on commit e5d7867 (`build/sim/datasheet_core`).
+Run A: signoff run signoff/megref.toml on commit bf1a275 (`build/signoff/megref`).
+Run B: signoff run signoff/megref_core.toml on commit bf1a275 (`build/signoff/megref_core`).
 <!-- END characteristics -->
 
 ## Not characterised
@@ -125,7 +125,9 @@ The following are not characterised, and no figure above covers them:
 ## Plots
 
 <!-- BEGIN figures: written by tools/plot_datasheet.py; edit the script, not this block -->
-Figure 1 (output against temperature, from the model bench) was left out of this update.
+![Output against temperature](datasheet_temperature.png)
+
+*Figure 1. Trimmed output against temperature at the three corners, transistors (solid) and the Verilog-A model (dashed), every output. From the model bench in run A, model against transistors (extracted core).*
 
 ![Output against trim code](datasheet_trim.png)
 
@@ -143,7 +145,7 @@ Figure 1 (output against temperature, from the model bench) was left out of this
 
 *Figure 5. Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, each corner at its own temperature. The line at −135° marks the specification's 45° phase margin. From the loop bench in run A, extracted core.*
 
-Run A: `signoff sim signoff/megref.toml func accuracy trim tc line startup loop iq compliance --samples 0` on commit a77d34f, without the rows that run mismatch samples (`build/sim/datasheet`).
+Run A: signoff run signoff/megref.toml on commit bf1a275 (`build/signoff/megref`).
 <!-- END figures -->
 
 ![Layout of megref_core](megref_core_layout.png)
