@@ -81,19 +81,25 @@ class Run:
         return {path.name: path for path in sorted(place.iterdir()) if path.is_dir()}
 
 
+def read_csv(path, header, hint):
+    """(line number, fields) of every data line of a CSV file with the given header."""
+    if not path.is_file():
+        raise DataError(f"{path} is missing; {hint}")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != header:
+        raise DataError(f"{path}: the first line is {lines[0] if lines else 'missing'}, not {','.join(header)}")
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise DataError(f"{path}:{number}: {len(fields)} fields where {len(header)} belong")
+        yield number, fields
+
+
 def read_values(path):
     """Rows of a sign-off run's values.csv as dicts, with value as a float."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise DataError(f"{path} is missing; give the folder of a signoff run or signoff sim (its --out)")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != VALUES_HEADER:
-        raise DataError(f"{path}: the first line is {lines[0] if lines else 'missing'}, not {','.join(VALUES_HEADER)}")
     entries = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(VALUES_HEADER):
-            raise DataError(f"{path}:{number}: {len(fields)} fields where {len(VALUES_HEADER)} belong")
+    for number, fields in read_csv(path, VALUES_HEADER, "give the folder of a signoff run or signoff sim (its --out)"):
         entry = dict(zip(VALUES_HEADER, fields))
         try:
             entry["value"] = float(entry["value"])
@@ -133,16 +139,8 @@ def read_columns(path, names):
 def read_sweep(path):
     """The model bench's sweep.csv as {output: (temperatures, transistor, model)}, sorted by temperature."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise DataError(f"{path} is missing; the model bench writes it into each of its run folders")
-    with open(path, newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != SWEEP_HEADER:
-        raise DataError(f"{path}: the first line is {lines[0] if lines else 'missing'}, not {','.join(SWEEP_HEADER)}")
     found = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(SWEEP_HEADER):
-            raise DataError(f"{path}:{number}: {len(fields)} fields where {len(SWEEP_HEADER)} belong")
+    for number, fields in read_csv(path, SWEEP_HEADER, "the model bench writes it into each of its run folders"):
         try:
             temp, transistor, model = float(fields[0]), float(fields[2]), float(fields[3])
         except ValueError:
