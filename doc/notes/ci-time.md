@@ -10,3 +10,10 @@ With the core drawn and extracted, and its own configuration signed off beside t
 on commit 04b467c took 964 s. The macro's spec check took 933 s of it, and the core's whole sign-off
 (DRC, LVS, extraction, 27 loop runs and the planted fault) about 25 s. A second run on commit
 98f270f, whose changes after 04b467c are in the docs alone, took 1,048 s and gave the same figures.
+
+With the model bench, the decoder's Icarus bench and flow, the compliance bench and four planted
+faults, the run on commit d0f3e72 took 1,175 s. The macro's spec check took 963 s and its three
+faults 182 s, since each fault reruns only the row that it aims at (the model fault runs the model
+bench at three corners, about 2.3 CPU-minutes each). The core's sign-off took about 25 s and the
+tests under a second. Its figures equal those of the sign-off run on commit bf1a275 that the README
+and the datasheet quote, value for value in `spec/values.csv`.
