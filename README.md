@@ -209,7 +209,7 @@ at every step, and applies every single-bit change and every full-word change fr
 each change it checks that only the right select is asserted and that the current is that code's.
 
 The flow bench (`make flow`) takes the decoder through the stock OpenROAD flow for sky130hd with
-`flow/config.mk`, on two cores in about 70 s. Its work folders go under `build/flow`, or under the
+`flow/config.mk`, on two cores (73 s in the sign-off run on commit bf1a275). Its work folders go under `build/flow`, or under the
 run folder when signoff runs it. The flow times and repairs both corners in one session:
 
 | Constraint | Value |

@@ -29,7 +29,9 @@ Every part is trimmed once, at 27 °C and 1.8 V:
 
 The procedure predicts every code's current from the one reading and picks the code nearest
 10 µA. It counts the shift of the core's VEB with current, because a plain 1/R scaling errs by up
-to 0.45 %. A reading from about 7.0 to 13.1 µA can be trimmed. Outside that range, or when the
+to 0.45 %, a hand estimate from the design review (DR9 in `doc/design_review.rst`). The procedure's
+own prediction spans −23.8 % to +42.9 % of the reading across the codes, so a reading from about 7.0
+to 13.1 µA can be trimmed (computed from `megref/trim_params.json`, no simulation). Outside that range, or when the
 reading is not a positive number, the procedure prints an error and exits with status 2, and the
 part should be rejected.
 
