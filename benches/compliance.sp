@@ -10,11 +10,15 @@ vsup vdd 0 {vdd}
 vsw sw 0 0
 xdrive vdd 0 sw trim0 trim1 trim2 trim3 trim4 trim5 trim_drive from=32 to=32
 
+* pd held low through 1 kohm
+vpd pdin 0 0
+rpd pdin pd 1k
+
 * every output on one swept voltage through its own ammeter
 * A DC sweep needs gmin stepping at every point of this circuit and takes minutes, so the sweep is a
 * slow ramp instead: down to 0 V in 1 ms, then up to vdd in 4 ms. At under 0.5 V/ms the pins'
 * capacitance carries less than 0.001 % of the output current.
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 megref
 vm_src0 isrc0 out 0
 vm_src1 isrc1 out 0
 vm_snk0 out isnk0 0

@@ -18,8 +18,9 @@ xtrim vdd 0 a rtop e7 sense
 + sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47
 + sel48 sel49 sel50 sel51 sel52 sel53 sel54 sel55 sel56 sel57 sel58 sel59 sel60 sel61 sel62 sel63
 + trim_network
-xstartup vdd 0 a su vgp vbpc startup
-xdist vdd 0 ref vbpc isrc0 isrc1 isnk0 isnk1 distribution
+xstartup vdd 0 pd pdb a su vgp vbpc startup
+xdist vdd 0 pd pdb ref vbpc isrc0 isrc1 isnk0 isnk1 distribution
+vpd pd 0 0
 
 * outputs held at mid-rail
 vo_isrc0 isrc0 0 {vdd / 2}

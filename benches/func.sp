@@ -12,7 +12,11 @@ vload vload 0 {vdd}
 vsw sw 0 pwl(0 0 20u 0 20.01u 1)
 xdrive vdd 0 sw trim0 trim1 trim2 trim3 trim4 trim5 trim_drive from=31 to=32
 
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref
+* pd held low through 1 kohm
+vpd pdin 0 0
+rpd pdin pd 1k
+
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 megref
 vm_src0 isrc0 s0 0
 vm_src1 isrc1 s1 0
 vm_snk0 k0 isnk0 0

@@ -21,8 +21,12 @@ rt3 d3 trim3 1k
 rt4 d4 trim4 1k
 rt5 d5 trim5 1k
 
+* pd held low through 1 kohm
+vpd pdin 0 0
+rpd pdin pd 1k
+
 * Tian probe between the OTA output and vgp
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 out vgp megref_body
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 out vgp megref_body
 vprobe out vgp dc 0 ac 0
 iprobe 0 vgp dc 0 ac 0
 

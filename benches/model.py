@@ -117,8 +117,9 @@ def blocks_deck(env, sizes):
               "vsu su su_base -0.06",
               "xcore vdd_core 0 out vgp vbpc a rtop e7 sense su ref_core megref_core",
               "vref ref_core ref 0",
-              "xstart vdd_start 0 a su vgp vbpc startup",
-              "xdist vdd_dist 0 ref vbpc isrc0 isrc1 isnk0 isnk1 distribution",
+              "vpd pd 0 0",
+              "xstart vdd_start 0 pd pdb a su vgp vbpc startup",
+              "xdist vdd_dist 0 pd pdb ref vbpc isrc0 isrc1 isnk0 isnk1 distribution",
               f"vout vout 0 {model_fit.OUTPUT_VOLTAGE_V}"]
     lines += [f"vo_{name} {name} vout 0" for name in OUTPUTS]
     lines.append("")

@@ -127,7 +127,9 @@ rt2 d2 trim2 1k
 rt3 d3 trim3 1k
 rt4 d4 trim4 1k
 rt5 d5 trim5 1k
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref
+vpd pdin 0 0
+rpd pdin pd 1k
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 megref
 vo_isrc0 isrc0 0 0.9
 vo_isrc1 isrc1 0 0.9
 vo_isnk0 isnk0 0 0.9

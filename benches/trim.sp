@@ -21,7 +21,11 @@ rt3 d3 trim3 1k
 rt4 d4 trim4 1k
 rt5 d5 trim5 1k
 
-xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref
+* pd held low through 1 kohm
+vpd pdin 0 0
+rpd pdin pd 1k
+
+xdut vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 megref
 vm_src0 isrc0 s0 0
 vm_src1 isrc1 s1 0
 vm_snk0 k0 isnk0 0

@@ -1,11 +1,11 @@
 * Megref top
-.subckt megref vdd vss trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1
-xbody vdd vss trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 vgp vgp megref_body
+.subckt megref vdd vss trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1
+xbody vdd vss trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 vgp vgp megref_body
 .ends megref
 
 * Megref body
 * The OTA output and vgp leave on two pins, which megref joins, so that a testbench can open the loop.
-.subckt megref_body vdd vss trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 out vgp
+.subckt megref_body vdd vss trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 out vgp
 
 * trim decode and network
 xdecode vdd vss trim0 trim1 trim2 trim3 trim4 trim5
@@ -23,8 +23,8 @@ xtrim vdd vss a rtop e7 sense
 
 * core, start-up and outputs
 xcore vdd vss out vgp vbpc a rtop e7 sense su ref megref_core
-xstartup vdd vss a su vgp vbpc startup
-xdist vdd vss ref vbpc isrc0 isrc1 isnk0 isnk1 distribution
+xstartup vdd vss pd pdb a su vgp vbpc startup
+xdist vdd vss pd pdb ref vbpc isrc0 isrc1 isnk0 isnk1 distribution
 
 * estimated wire loads between blocks
 * The core's own wiring comes from its extraction, so only the routes between blocks are estimated
@@ -37,6 +37,8 @@ cw_vgp vgp vss 30f
 cw_vbpc vbpc vss 60f
 cw_su su vss 30f
 cw_ref ref vss 80f
+cw_pd pd vss 20f
+cw_pdb pdb vss 40f
 cw_isrc0 isrc0 vss 50f
 cw_isrc1 isrc1 vss 50f
 cw_isnk0 isnk0 vss 50f

@@ -1,9 +1,18 @@
 * Core start-up
-.subckt startup vdd vss a su vgp vbpc
+.subckt startup vdd vss pd pdb a su vgp vbpc
+
+* power-down inverter, also serving the distribution's holds
+* long gates, so the off device leaks pA at ff and 85 C; it drives a few fF of hold gates
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start the bias from a resistor, because every core copy is zero in the zero state
+* series switch cuts the branch in power-down; 3 kohm on, under 0.1 % of the resistor
+xsb rtopb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 4.7 Mohm, 0.21 to 0.28 uA from ss to ff
-xrb vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=4800
+xrb rtopb bias vss sky130_fd_pr__res_high_po w=0.35 l=4800
+* Clamp the bias line in power-down. Its diodes would let it float down as 1/t.
+xhb bias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * two units, so every copy below is ratioed from one
 xnb1 bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb2 bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,6 +49,12 @@ xdu idle pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd
 xdd idle a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * outruns the 0.12 uA that the load can source into compare
 xdf compare idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Hold idle low in power-down. Node a falls there, and idle would rise and turn xdf fully on
+* against the compare hold.
+xhi idle pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Hold compare at vdd in power-down, so that xm5 is off. Node a empties through R2a in 0.5 us
+* while su stays high for ms, which is the comparator's zero-state answer.
+xhc compare pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Drive the pull-down gates. The sink carries current only while engaged, and once
 * released it holds engage at vss, so the pull-downs are fully off.
@@ -48,9 +63,16 @@ xm5 engage compare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 p
 * 0.25 uA, two bias units; discharges the pull-down gates in about 0.5 us
 xm6 engage bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7 engage bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold engage at vss in power-down, so the pull-downs never fight the vgp pull-up
+xhe engage pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pull vgp and vbpc down
 * 4.7 uA at ss and 1.62 V against 0.9 uA of C dV/dt on vgp; standard Vth keeps the off leakage in pA
 xpg vgp engage vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpb vbpc engage vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Pull vgp to vdd in power-down, so the core mirror and every copy are off.
+* Standard Vth and l = 1 keep its leakage into vgp in pA at ff and 85 C; 20 uA on charges the
+* 4.6 pF of vgp in well under 1 us.
+xhg vgp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends startup
