@@ -249,11 +249,12 @@ def control_point(label, temp, supply, code, output_voltage):
 
 
 def model_deck(card, points):
-    """The model with the transistor bench's fixture: trim pins through 1 kohm, outputs on sources."""
+    """The model with the transistor bench's fixture: trim and pd pins through 1 kohm, outputs on sources."""
     lines = ["megref model", f".include {card}", f"vsup vdd 0 {SUPPLY_V}"]
     lines += [f"vt{bit} d{bit} 0 0" for bit in range(6)]
     lines += [f"rt{bit} d{bit} trim{bit} 1k" for bit in range(6)]
-    lines.append("nmodel vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref_model")
+    lines += ["vpd pdin 0 0", "rpd pdin pd 1k"]
+    lines.append("nmodel vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 megref_model")
     lines += [f"vo_{name} {name} 0 0.9" for name in OUTPUTS]
     lines += [".control", "let current = 0"]
     for point in points:

@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module megref(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, isrc0, isrc1, isnk0, isnk1);
-    inout vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, isrc0, isrc1, isnk0, isnk1;
-    electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, isrc0, isrc1, isnk0, isnk1;
+module megref(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, pd, isrc0, isrc1, isnk0, isnk1);
+    inout vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, pd, isrc0, isrc1, isnk0, isnk1;
+    electrical vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, pd, isrc0, isrc1, isnk0, isnk1;
 
     // design constants, never fitted
     parameter real ratio = 7 from (1:inf);
@@ -85,7 +85,7 @@ module megref(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, isrc0, isrc1, 
     parameter real supply_idle_tc2 = 4.7e-6;
 
     real temp, dt, tau, vt, half, code, unit_count, r1, r2;
-    real ptat, veb, branch_current, tap_offset, reference_current, on;
+    real ptat, veb, branch_current, tap_offset, reference_current, awake, on;
     real v_src0, v_src1, v_snk0, v_snk1;
     integer step;
 
@@ -149,7 +149,12 @@ module megref(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, isrc0, isrc1, 
         // reference copy into the distribution
         reference_current = branch_current * mirror
                           * (quadratic(dt, mirror_tc1, mirror_tc2) + mirror_slope * (branch_current / inom - 1));
-        on = 0.5 * (1 + tanh((V(vdd, vss) - vdd_on) / vdd_width));
+
+        // power-down and supply gates
+        // pd gates every current at once, with no wake-up time, because timed events
+        // don't simulate correctly once OpenVAF has compiled them.
+        awake = 1 - bit(V(pd, vss), half, trim_width);
+        on = awake * 0.5 * (1 + tanh((V(vdd, vss) - vdd_on) / vdd_width));
 
         // outputs
         v_src0 = V(vdd, isrc0);

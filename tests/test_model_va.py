@@ -45,17 +45,19 @@ def hand_current(temp_c, code, output="isrc0", volts=0.9, supply=1.8):
 
 
 def run_model(tmp_path, points):
-    """Operating points of the model: (temperature, code, output voltage)."""
+    """Operating points of the model: (temperature, code, output voltage), and the pd voltage if not 0 V."""
     if not OSDI.is_file():
         pytest.fail(f"{OSDI} is missing; run make model first")
     card = ".model megref_model megref\n" + "".join(f"+ {key}={value}\n" for key, value in PARAMS.items())
     lines = ["model test", card, "vsup vdd 0 1.8"]
     lines += [f"vt{bit} trim{bit} 0 0" for bit in range(6)]
-    lines.append("nmodel vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref_model")
+    lines.append("vpd pd 0 0")
+    lines.append("nmodel vdd 0 trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 megref_model")
     lines += [f"vo_{name} {name} 0 0.9" for name in OUTPUTS]
     lines.append(".control")
-    for index, (temp, code, volts) in enumerate(points):
+    for index, (temp, code, volts, *pd) in enumerate(points):
         lines.append(f"set temp = {temp}")
+        lines.append(f"alter vpd dc = {pd[0] if pd else 0}")
         lines += [f"alter vt{bit} dc = {1.8 * ((code >> bit) & 1)}" for bit in range(6)]
         lines += [f"alter vo_{name} dc = {volts}" for name in OUTPUTS]
         lines.append("op")
