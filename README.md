@@ -154,9 +154,9 @@ missing, not a number, not positive, or outside the trim range is refused with a
 `make model` compiles it with OpenVAF to `build/model/megref.osdi`. ngspice loads that file with
 `osdi build/model/megref.osdi` in `.spiceinit`, and an instance is an N card:
 
-    nmegref vdd vss trim0 trim1 trim2 trim3 trim4 trim5 isrc0 isrc1 isnk0 isnk1 megref_model
+    nmegref vdd vss trim0 trim1 trim2 trim3 trim4 trim5 pd isrc0 isrc1 isnk0 isnk1 megref_model
 
-The model follows the core's equations. The trim pins are read against vdd/2 through a smooth step,
+The model follows the core's equations. The trim and pd pins are read against vdd/2 through a smooth step,
 and code k leaves 74 + 63 − k units in R1 below the sense tap and in each R2. The OTA holds the tap at
 node a plus its offset Vos, so R1 carries
 
@@ -181,7 +181,9 @@ branch current plus an idle part.
 Every block run sweeps −40 to 85 °C at 1.8 V. The defaults in `megref.va` are the typical corner's fit.
 The model is static: it has no capacitance, noise or mismatch, no supply dependence above 1.2 V other
 than each output's headroom, and no start-up, since every current follows vdd through a smooth step
-at 1.2 V.
+at 1.2 V. The pd pin is a static gate on every output and on the supply current. With pd high they
+fall to zero at once, and with pd low the gate has no effect. The model has no wake-up time, so take
+the wake-up from the datasheet, which gives it from the transistors.
 
 The model bench fits the parameters at the corner that it runs at, trims the transistor circuit as
 production does, and compares the model with it from −40 to 85 °C at 1.8 V with the outputs at 0.9 V,
