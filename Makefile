@@ -3,7 +3,7 @@ PYTHON ?= python3
 export TMPDIR ?= /tmp
 
 .PHONY: all gmid decode trim-network test signoff clean
-.PHONY: startup-samples startup-variants tc-codes switch-op iq-hot trim-params
+.PHONY: startup-samples startup-variants tc-codes switch-op iq-hot pd-toggle trim-params
 
 all: gmid decode trim-network layout model
 
@@ -64,7 +64,7 @@ trim-params: all
 	$(PYTHON) tools/trim_params.py
 
 # runs outside CI for the design review's findings
-startup-samples startup-variants tc-codes switch-op iq-hot: all
+startup-samples startup-variants tc-codes switch-op iq-hot pd-toggle: all
 	$(PYTHON) tools/review_runs.py $@
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI

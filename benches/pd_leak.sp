@@ -1,4 +1,4 @@
-megref pd_leak: outputs in power-down at both ends of their range, and the vgp hold's leakage in operation
+megref pd_leak: power-down operating points with the outputs at both ends of their range, and the vgp hold's leakage in operation
 .include ../spice/megref_core.spice
 .include ../spice/megref.spice
 .include ../build/decode/trim_decode.spice
@@ -47,7 +47,9 @@ let place = 0
 let code = 0
 let voltage = 0
 let current = 0
+let drawn = 0
 let worst = 0
+let supply = 0
 let released = 1
 
 * every output in power-down, codes 0 and 63, at 0.4 V and vdd - 0.4 V
@@ -81,7 +83,11 @@ while run lt 2
     if current gt worst
       let worst = current
     end
-    echo "code $&code, outputs at $&voltage V in power-down: largest output current $&current A"
+    if -i(vsup) gt supply
+      let supply = -i(vsup)
+    end
+    let drawn = -i(vsup)
+    echo "code $&code, outputs at $&voltage V in power-down: largest output current $&current A, supply $&drawn A"
     let place = place + 1
   end
   let run = run + 1
@@ -107,10 +113,12 @@ if i(vo_isrc0) lt 5u
   let released = 0
 end
 
-* drain current of the off vgp pull-up
-let leak_na = 1e9 * abs(@m.xdut.xbody.xstartup.xhg.msky130_fd_pr__pfet_01v8[id])
+* channel and drain junction current of the off vgp pull-up
+let leak_na = 1e9 * (abs(@m.xdut.xbody.xstartup.xhg.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbody.xstartup.xhg.msky130_fd_pr__pfet_01v8[ibd]))
 let output_ua = 1e6 * worst
+let dc_current_ua = 1e6 * supply
 echo "output_ua = $&output_ua"
+echo "dc_current_ua = $&dc_current_ua"
 echo "released = $&released"
 echo "hold_leak_na = $&leak_na"
 .endc

@@ -45,6 +45,8 @@ let late = 0
 let error = 0
 let top = 0
 let pulldown = vector(2)
+let output_peak = vector(2)
+let current = 0
 let stop = 0
 let window = 0
 
@@ -74,6 +76,22 @@ while run lt 2
   let top = -vecmin(i(vsup))
   let peak[run] = top
   let pulldown[run] = vecmax(@m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id])
+
+  * largest output current during the start
+  let top = vecmax(abs(i(vm_src0)))
+  let current = vecmax(abs(i(vm_src1)))
+  if current gt top
+    let top = current
+  end
+  let current = vecmax(abs(i(vm_snk0)))
+  if current gt top
+    let top = current
+  end
+  let current = vecmax(abs(i(vm_snk1)))
+  if current gt top
+    let top = current
+  end
+  let output_peak[run] = top
 
   * supply and outputs for the datasheet
   set wr_singlescale
@@ -113,7 +131,8 @@ while run lt 2
     let output = output + 1
   end
   let state_err[run] = worst
-  echo "code run $&run: t99 $&late s, final against operating point $&worst %, peak supply $&top A"
+  let current = peak[run]
+  echo "code run $&run: t99 $&late s, final against operating point $&worst %, peak supply $&current A, peak output $&top A"
   let run = run + 1
 end
 
@@ -121,9 +140,11 @@ let t99_us = 1e6 * vecmax(t99)
 let state_err_pct = vecmax(state_err)
 let peak_ua = 1e6 * vecmax(peak)
 let pulldown_ua = 1e6 * vecmax(pulldown)
+let output_peak_ua = 1e6 * vecmax(output_peak)
 echo "t99_us = $&t99_us"
 echo "state_err_pct = $&state_err_pct"
 echo "peak_supply_ua = $&peak_ua"
 echo "startup_peak_ua = $&pulldown_ua"
+echo "output_peak_ua = $&output_peak_ua"
 .endc
 .end

@@ -152,6 +152,23 @@ def startup_variants(args):
               f"{figures['state_err_pct']} %")
 
 
+def pd_toggle(args):
+    folder = WORK / "pd_toggle"
+    env = local_environment("ss_cold", folder)
+    print("review: pd toggled at 10 kHz for five cycles at ss_cold, -40 C, codes 0 and 63", flush=True)
+    figures = run_deck(folder, local_deck("pd_toggle", env))
+    for line in (folder / "deck.log").read_text().splitlines():
+        if line.startswith("code run "):
+            print(f"review: {line}")
+    missing = [name for name in ("released", "t99_us", "state_err_pct") if name not in figures]
+    if missing:
+        raise BenchError(f"pd_toggle printed no {', '.join(missing)}; see {folder}/deck.log")
+    print(f"review: released {figures['released']}, worst t99 {figures['t99_us']} us after pd falls (limit 20), "
+          f"worst settled value against the operating point {figures['state_err_pct']} %")
+    if figures["released"] != "1" or float(figures["t99_us"]) > 20:
+        sys.exit(1)
+
+
 def tc_codes(args):
     from benches import tc
     for code in (8, 32, 49):
@@ -291,7 +308,7 @@ def crossings(args):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", choices=["startup-samples", "startup-variants", "tc-codes", "switch-op", "iq-hot",
-                                        "crossings"])
+                                        "pd-toggle", "crossings"])
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) - 2))
     parser.add_argument("--only", nargs="+", help="crossings to run, by label")
