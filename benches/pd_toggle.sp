@@ -63,12 +63,12 @@ while run lt 2
   save i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1) v(xdut.xbody.xstartup.engage)
   tran 20n 510u
 
-  * each wake-up, settled over the last 5 us before the next entry
+  * each wake-up, settled over 5 us that end 0.5 us before the next entry
   let cycle = 0
   while cycle lt 5
     let fall = 60.01u + cycle * 100u
-    let start = fall + 45u
-    let stop = fall + 50u
+    let start = fall + 44.5u
+    let stop = fall + 49.5u
     meas tran end0 avg i(vm_src0) from=$&start to=$&stop
     meas tran end1 avg i(vm_src1) from=$&start to=$&stop
     meas tran end2 avg i(vm_snk0) from=$&start to=$&stop

@@ -188,3 +188,37 @@ block's shortest bench, outside CI (``make crossings``). Every crossing meets ev
 phase margin of any run, 59.4° on the schematic, is at ss with low resistors and capacitors, −40 °C and
 code 0, a case that the sign-off's corners can't reach because they tie the passives to the process.
 The runs are recorded in ``doc/notes/crossings.md``.
+
+Review of the power-down mode
+-----------------------------
+
+The power-down pin was planned as the second revision and reviewed in the same way, by reading the
+plan, the earlier findings and the circuit as it stood, before the holds were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PD1
+     - Any entry into power-down: node a empties through R2a in about 0.5 µs while the sense emitter
+       su stays 0.1 to 0.5 V above it for milliseconds. That is the comparator's zero-state answer, so
+       compare falls and the lvt pMOS that drives engage pushes 5 to 20 µA into the engage hold.
+     - blocks the power-down current
+     - compare is held at vdd by a pMOS on pdb beside the engage hold. The comparator's bias line is
+       also clamped to vss, and idle is held at vss, because idle rises once node a falls and would
+       turn on xdf against the compare hold (``doc/notes/startup-idle-hold.md``).
+     - pd bench, rows ``pd_current`` and ``pd_current_typical``, a transient read 15 to 20 µs after
+       entry that prints compare and engage; pd_leak bench, row ``pd_dc_current``, the operating point
+       in power-down; planted fault ``idle_hold_on_a``.
+   * - PD2
+     - pd rising: with only the branches cut, ref (1,280 µm² of nMOS gate) and pg (4,320 µm² of pMOS
+       gate) empty through their own diodes as 1/t, and the outputs take 6 to 13 µs to fall below
+       0.1 µA.
+     - blocks the entry time
+     - ref is clamped to vss by an nMOS on pd and pg to vdd by a pMOS on pdb, in the distribution.
+     - pd bench, row ``pd_entry`` at every corner and at −40, 27 and 85 °C.

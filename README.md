@@ -16,6 +16,8 @@ mirrors distribute the result. Production picks the trim code from one reading o
                                               └─► copies: OTA tail, start-up sense, reference
  distribution: nMOS reference ──► isnk0, isnk1
                               └─► nMOS copy ──► pMOS reference ──► isrc0, isrc1
+ pd ──► startup (inverter, pdb) ──► holds: vgp to vdd, start-up bias cut, compare, idle, engage
+                                └─► distribution holds: bias strings cut, ref to vss, pg to vdd
 ```
 
 ## Results
@@ -82,6 +84,7 @@ The patches are in `tests/cases/faults/`.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | trim0 to trim5 | input | CMOS levels from vdd; code 0 gives the lowest current, 63 the highest |
+| pd | input | CMOS levels from vdd; high powers the macro down, and it must be driven |
 | isrc0, isrc1 | output | 10 µA sourced, compliance 0.4 V to vdd − 0.4 V |
 | isnk0, isnk1 | output | 10 µA sunk, same compliance |
 

@@ -10,9 +10,9 @@ is set once in production from one reading of isrc0.
 
 ### Supply
 
-Megref runs from one supply of 1.62 to 1.98 V over −40 to 85 °C. It has no enable pin and starts by
-itself when the supply comes up. Its own start-up circuit holds the core until the core's working
-state is reached and then lets go, so you need no reset or power-good signal. Its quiescent current,
+Megref runs from one supply of 1.62 to 1.98 V over −40 to 85 °C. With pd low it starts by itself
+when the supply comes up. Its own start-up circuit holds the core until the core's working state is
+reached and then lets go, so you need no reset or power-good signal. Its quiescent current,
 which excludes the two sourced outputs, is given in the characteristics.
 
 ### Trim in production
@@ -45,6 +45,26 @@ nMOS diode (nfet_01v8, w = 4 µm, l = 1 µm) and 1 pF, and each sink with a pMOS
 w = 8 µm, l = 1 µm) and 1 pF on a supply of its own. The accuracy, temperature-coefficient and compliance
 figures hold the outputs at set voltages instead.
 
+### Power-down
+
+Drive pd high to power megref down and low to run it. The pin takes CMOS levels from vdd and has no
+pull-up or pull-down, so it must be driven, and a floating pd is outside this datasheet. In
+power-down the core mirror, the start-up's bias and both cascode biases are cut, ref is clamped to
+vss and the sources' gate line to vdd, so every output stops within the entry time. The decoder
+stays powered, so keep the trim pins at their programmed code. The code needs no reload on
+wake-up.
+
+When pd falls, megref starts exactly as it does on a supply ramp. The start-up engages, lets go
+once the core has reached its working state, and the outputs settle within the wake-up time to the
+same values as before power-down. You need no sequence on entry or on wake-up. A pd pulse of any
+length, even one too short to empty the core, ends in a working core. The outputs overshoot while
+the start-up pulls the core up, as they do on a supply ramp, so a mirror fed by megref sees the peak
+currents in the table below at every wake-up.
+
+The power-down current, the entry and wake-up times and the output current in power-down are
+given in the characteristics. They are read with the outputs loaded as in normal operation and, for
+the output current, with each output held at 0.4 V and at vdd − 0.4 V.
+
 ### Trim pins
 
 Code 0 gives the lowest current and code 63 the highest, and every step raises the current. The pins have no
@@ -59,6 +79,7 @@ assume a static code.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | ground | |
 | trim0 to trim5 | input | trim code in CMOS levels from vdd, trim0 the least significant bit |
+| pd | input | power-down when high, CMOS levels from vdd; must be driven |
 | isrc0, isrc1 | output | 10 µA sourced, compliance 0.4 V to vdd − 0.4 V |
 | isnk0, isnk1 | output | 10 µA sunk, compliance 0.4 V to vdd − 0.4 V |
 
@@ -120,8 +141,6 @@ The following are not characterised, and no figure above covers them:
 
 - Noise of the outputs. No noise analysis has been run.
 - Power-supply rejection at any frequency other than DC. The line sensitivity row is a DC figure.
-- A power-down mode. Megref has no power-down pin yet. One with a defined wake-up time will follow
-  in a later revision.
 - Changing the trim code while the outputs are in use.
 
 ## Plots
