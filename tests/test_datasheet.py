@@ -80,3 +80,49 @@ def test_point_names():
     assert plot_datasheet.parse_point("ss_cold_temp_-40") == ("ss_cold", {"temp": -40.0})
     assert plot_datasheet.parse_point("tt_code_32_temp_27") == ("tt", {"code": 32.0, "temp": 27.0})
     assert plot_datasheet.parse_point("ff_hot") == ("ff_hot", {})
+
+
+CORNERS = {"tt": {"temp": 27.0, "vdd": 1.8}, "ss_cold": {"temp": -40.0, "vdd": 1.62}}
+CELLS = "* The cells of bench pd\n* megref_core, extracted by Magic\n"
+
+
+def make_run(folder, key, points, values="row,where,value,unit,netlist\nwake,tt temp=27,3.9,us,schematic\n"):
+    """A run folder with values.csv and, for each (bench, point), a run.log printing the given figures."""
+    spec_folder = folder / "spec"
+    spec_folder.mkdir(parents=True)
+    write(spec_folder, "values.csv", values)
+    for (bench, point), figures in points.items():
+        place = spec_folder / bench / point
+        place.mkdir(parents=True)
+        write(place, "cells.spice", CELLS)
+        write(place, "run.log", "".join(f"{name} = {value}\n" for name, value in figures.items()))
+    return plot_datasheet.Run(folder, f"run {key}", key)
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_bench_corners_are_merged_over_runs(tmp_path, order):
+    runs = {"A": make_run(tmp_path / "a", "A", {("pd", "tt"): {}, ("pd", "tt_temp_-40"): {}}),
+            "B": make_run(tmp_path / "b", "B", {("pd", "tt_temp_27"): {}, ("pd", "ss_cold_temp_-40"): {}})}
+    used, folders = plot_datasheet.bench_runs([runs[key] for key in order], "pd", CORNERS)
+    assert folders["tt"] == runs[order[0]].spec / "pd" / ("tt" if order[0] == "A" else "tt_temp_27")
+    assert folders["ss_cold"] == runs["B"].spec / "pd" / "ss_cold_temp_-40"
+    assert [run.key for run in used] == (["A", "B"] if order[0] == "A" else ["B"])
+
+
+def test_bench_missing_at_a_corner_fails(tmp_path):
+    run = make_run(tmp_path, "A", {("pd", "tt_temp_27"): {}, ("pd", "ss_cold_temp_85"): {}})
+    with pytest.raises(plot_datasheet.DataError, match="at ss_cold"):
+        plot_datasheet.bench_runs([run], "pd", CORNERS)
+
+
+def test_row_entries_take_each_corner_from_the_first_run(tmp_path):
+    first = make_run(tmp_path / "a", "A", {}, "row,where,value,unit,netlist\n"
+                     "wake,tt temp=-40,3.3,us,schematic\nwake,tt temp=27,3.9,us,schematic\n")
+    second = make_run(tmp_path / "b", "B", {}, "row,where,value,unit,netlist\n"
+                      "wake,tt temp=27,4.5,us,schematic\nwake,ss_cold temp=-40,6.1,us,schematic\n")
+    entries, used = plot_datasheet.row_entries([first, second], "wake")
+    assert [entry["value"] for entry in entries] == [3.3, 3.9, 6.1]
+    assert used == [first, second]
+    entries, used = plot_datasheet.row_entries([second, first], "wake")
+    assert [entry["value"] for entry in entries] == [4.5, 6.1]
+    assert used == [second]

@@ -168,14 +168,14 @@ def parse_point(name):
     return name, conditions
 
 
-def own_conditions(corners, points):
-    """The run folders of one bench at each corner's own temperature, as {corner: path}."""
+def own_conditions(corners, points, own=True):
+    """One run folder of a bench at each corner, at the corner's own temperature when own is set, as {corner: path}."""
     chosen = {}
     for point, path in points.items():
         corner, conditions = parse_point(point)
         if corner not in corners:
             continue
-        if "temp" in conditions and abs(conditions["temp"] - corners[corner]["temp"]) > 0.01:
+        if own and "temp" in conditions and abs(conditions["temp"] - corners[corner]["temp"]) > 0.01:
             continue
         chosen[corner] = path
     return chosen
@@ -192,16 +192,20 @@ def corner_label(corners, corner):
 
 
 def bench_runs(runs, bench, corners, own=True):
-    """(run, {corner: run folder}) of the first run that holds this bench at every corner."""
+    """(runs used, {corner: run folder}) of one bench, each corner from the first run that holds it."""
+    used, folders = [], {}
     for run in runs:
-        points = run.points(bench)
-        chosen = own_conditions(corners, points) if own else points
-        if own and set(chosen) == set(corners):
-            return run, {corner: chosen[corner] for corner in corners}
-        if not own and chosen:
-            return run, chosen
-    held = [f"{run.spec}: {', '.join(run.points(bench)) or 'none'}" for run in runs]
-    raise DataError(f"no run holds bench {bench} at every corner ({'; '.join(held)})")
+        chosen = own_conditions(corners, run.points(bench), own)
+        for corner in corners:
+            if corner in chosen and corner not in folders:
+                folders[corner] = chosen[corner]
+                if run not in used:
+                    used.append(run)
+    missing = [corner for corner in corners if corner not in folders]
+    if missing:
+        held = [f"{run.spec}: {', '.join(run.points(bench)) or 'none'}" for run in runs]
+        raise DataError(f"no run holds bench {bench} at {', '.join(missing)} ({'; '.join(held)})")
+    return used, {corner: folders[corner] for corner in corners}
 
 
 def netlist_source(folder):
@@ -211,6 +215,15 @@ def netlist_source(folder):
         raise DataError(f"{cells} is missing, so the source of this run's figures is unknown")
     extracted = re.findall(r"(?m)^\* (\S+), extracted by Magic", cells.read_text())
     return "extracted core" if "megref_core" in extracted else "schematic"
+
+
+def sources_text(runs, bench):
+    return " and ".join(sorted({bench_source(run, bench) for run in runs}))
+
+
+def keys_text(runs):
+    keys = [run.key for run in runs]
+    return keys[0] if len(keys) == 1 else ", ".join(keys[:-1]) + " and " + keys[-1]
 
 
 def bench_source(run, bench):
@@ -255,10 +268,7 @@ def save(figure, path):
 
 
 def plot_temperature(runs, corners, out):
-    run, folders = bench_runs(runs, "model", corners, own=False)
-    missing = [corner for corner in corners if corner not in folders]
-    if missing:
-        raise DataError(f"{run.spec / 'model'} has no run folder for {', '.join(missing)}")
+    used, folders = bench_runs(runs, "model", corners, own=False)
     figure, axes = new_figure()
     for corner in corners:
         sweep = read_sweep(folders[corner] / "sweep.csv")
@@ -273,11 +283,11 @@ def plot_temperature(runs, corners, out):
     axes.set_ylabel("Trimmed output (µA)")
     axes.legend(ncol=3, fontsize=8)
     save(figure, out / "datasheet_temperature.png")
-    return run, bench_source(run, "model")
+    return used, sources_text(used, "model")
 
 
 def plot_trim(runs, corners, out):
-    run, folders = bench_runs(runs, "trim", corners)
+    used, folders = bench_runs(runs, "trim", corners)
     figure, axes = new_figure()
     for corner, folder in folders.items():
         columns = read_columns(folder / "trim.dat", ["code_axis", *OUTPUTS])
@@ -294,11 +304,11 @@ def plot_trim(runs, corners, out):
     axes.set_xlim(0, 63)
     axes.legend(title="sources solid, sinks dotted", fontsize=8)
     save(figure, out / "datasheet_trim.png")
-    return run, bench_source(run, "trim")
+    return used, sources_text(used, "trim")
 
 
 def plot_compliance(runs, corners, out):
-    run, folders = bench_runs(runs, "compliance", corners)
+    used, folders = bench_runs(runs, "compliance", corners)
     figure, axes = new_figure()
     names = ["time", "v(out)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
     for corner, folder in folders.items():
@@ -322,11 +332,11 @@ def plot_compliance(runs, corners, out):
     axes.set_ylabel("Change from the mid-rail value (%)")
     axes.legend(title="sources solid, sinks dotted", fontsize=8, loc="lower center")
     save(figure, out / "datasheet_compliance.png")
-    return run, bench_source(run, "compliance")
+    return used, sources_text(used, "compliance")
 
 
 def plot_startup(runs, corners, out):
-    run, folders = bench_runs(runs, "startup", corners)
+    used, folders = bench_runs(runs, "startup", corners)
     figure, (supply_axes, current_axes) = new_figure(rows=2)
     names = ["time", "v(vdd)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
     for corner, folder in folders.items():
@@ -349,11 +359,11 @@ def plot_startup(runs, corners, out):
     current_axes.set_ylabel("Outputs (µA)")
     current_axes.legend(ncol=3, fontsize=7, loc="upper right")
     save(figure, out / "datasheet_startup.png")
-    return run, bench_source(run, "startup")
+    return used, sources_text(used, "startup")
 
 
 def plot_loop(runs, corners, out):
-    run, folders = bench_runs(runs, "loop", corners)
+    used, folders = bench_runs(runs, "loop", corners)
     figure, (gain_axes, phase_axes) = new_figure(rows=2)
     for corner, folder in folders.items():
         colour = CORNER_COLOURS.get(corner)
@@ -373,7 +383,7 @@ def plot_loop(runs, corners, out):
     phase_axes.set_xlabel("Frequency (Hz)")
     gain_axes.legend(ncol=3, fontsize=7, loc="lower left")
     save(figure, out / "datasheet_loop.png")
-    return run, bench_source(run, "loop")
+    return used, sources_text(used, "loop")
 
 
 CAPTIONS = {
@@ -441,23 +451,39 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def where_corner(where):
+    return where.split()[0].rstrip(",")
+
+
+def row_entries(runs, name):
+    """(entries, runs used) of one row, each corner's entries from the first run that holds the row there."""
+    entries, used, covered = [], [], set()
+    for run in runs:
+        found = [entry for entry in run.values
+                 if entry["row"] == name and where_corner(entry["where"]) not in covered]
+        if found:
+            entries += found
+            used.append(run)
+            covered |= {where_corner(entry["where"]) for entry in found}
+    return entries, used
+
+
 def table(runs):
     lines = ["| Characteristic | Limit | Min | Typ | Max | Unit | Source | Run |", "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows():
         name = row["name"]
         unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
-        holder = next((run for run in runs if any(entry["row"] == name for entry in run.values)), None)
+        entries, holders = row_entries(runs, name)
         description = CHARACTERISTICS.get(name, row.get("about", name))
-        if holder is None:
+        if not entries:
             lines.append(f"| {description} ({name}) | {limit_text(row)} | not measured in these runs | | | {unit} | | |")
             continue
-        entries = [entry for entry in holder.values if entry["row"] == name]
         values = [entry["value"] for entry in entries]
         typical = [entry["value"] for entry in entries if is_typical(entry["where"])]
         typ = number(sum(typical) / len(typical)) if typical else "–"
-        source = bench_source(holder, row["figure"].partition(".")[0])
+        source = sources_text(holders, row["figure"].partition(".")[0])
         lines.append(f"| {description} ({name}) | {limit_text(row)} | {number(min(values))} | {typ} | "
-                     f"{number(max(values))} | {unit} | {source} | {holder.key} |")
+                     f"{number(max(values))} | {unit} | {source} | {keys_text(holders)} |")
     return lines
 
 
@@ -484,10 +510,11 @@ def figure_lines(made, runs):
         if plot not in made:
             lines += [f"Figure {index} ({title.lower()}, from the {bench} bench) was left out of this update.", ""]
             continue
-        run, source = made[plot]
+        used, source = made[plot]
         lines += [f"![{title}]({image})", "",
-                  f"*Figure {index}. {caption}. From the {bench} bench in run {run.key}, {source}.*", ""]
-    used = {run.key for run, _ in made.values()}
+                  f"*Figure {index}. {caption}. From the {bench} bench in {'run' if len(used) == 1 else 'runs'} "
+                  f"{keys_text(used)}, {source}.*", ""]
+    used = {run.key for runs_used, _ in made.values() for run in runs_used}
     return lines + runs_text([run for run in runs if run.key in used])
 
 
