@@ -99,6 +99,25 @@ def make_run(folder, key, points, values="row,where,value,unit,netlist\nwake,tt 
     return plot_datasheet.Run(folder, f"run {key}", key)
 
 
+def test_pd_fall_is_interpolated_at_half_level(tmp_path):
+    columns = {"time": [0.0, 1e-6, 2e-6, 3e-6, 4e-6], "v(pd)": [0.0, 1.8, 1.8, 0.0, 0.0]}
+    assert plot_datasheet.pd_fall(columns, tmp_path) == pytest.approx(2.5e-6)
+    columns = {"time": [0.0, 1e-6, 2e-6, 3e-6, 4e-6], "v(pd)": [0.0, 1.8, 1.2, 0.6, 0.0]}
+    assert plot_datasheet.pd_fall(columns, tmp_path) == pytest.approx(2.5e-6)
+
+
+@pytest.mark.parametrize("pd", [[0.0, 0.0, 0.0], [0.0, 1.8, 1.8], [-0.1, -0.2, -0.1]])
+def test_pd_that_never_falls_fails(tmp_path, pd):
+    with pytest.raises(plot_datasheet.DataError):
+        plot_datasheet.pd_fall({"time": [0.0, 1e-6, 2e-6], "v(pd)": pd}, tmp_path)
+
+
+def test_current_axis_shows_the_peak():
+    assert plot_datasheet.current_top(12.0) == 20.0
+    assert plot_datasheet.current_top(50.814) == 55.0
+    assert plot_datasheet.current_top(60.0) == 65.0
+
+
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
 def test_bench_corners_are_merged_over_runs(tmp_path, order):
     runs = {"A": make_run(tmp_path / "a", "A", {("pd", "tt"): {}, ("pd", "tt_temp_-40"): {}}),
@@ -126,3 +145,11 @@ def test_row_entries_take_each_corner_from_the_first_run(tmp_path):
     entries, used = plot_datasheet.row_entries([second, first], "wake")
     assert [entry["value"] for entry in entries] == [4.5, 6.1]
     assert used == [second]
+
+
+def test_power_down_rows_are_in_the_table():
+    names = {row["name"] for row in plot_datasheet.spec_rows()}
+    for name in ("pd_current", "pd_current_typical", "pd_output", "pd_entry", "wake", "wake_state",
+                 "pd_hold_leak", "pd_modes_t99"):
+        assert name in names and name in plot_datasheet.CHARACTERISTICS
+    assert not {name for name in names if name.endswith("_released")}

@@ -14,7 +14,7 @@ PROJECT_CONFIG = ROOT / "signoff" / "megref.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SWEEP_HEADER = ["temp_c", "output", "transistor_a", "model_a"]
 OUTPUTS = ("isrc0", "isrc1", "isnk0", "isnk1")
-PLOTS = ("temperature", "trim", "compliance", "startup", "loop")
+PLOTS = ("temperature", "trim", "compliance", "startup", "loop", "wake")
 WIDTH_IN, HEIGHT_IN, DPI = 7.0, 4.5, 100
 
 CORNER_COLOURS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ff_hot": "#c0392b"}
@@ -48,6 +48,15 @@ CHARACTERISTICS = {
     "startup_state": "Final output after the supply ramp against the working operating point",
     "startup_margin": "Start-up release margin, node a above the sense pnp",
     "compliance": "Output change over 0.4 V to vdd − 0.4 V from its mid-rail value, code 32",
+    "pd_current": "Supply current in power-down, codes 0 and 63, mean over 15 to 20 µs after pd rises",
+    "pd_current_typical": "Supply current in power-down at tt and 27 °C, codes 0 and 63",
+    "pd_output": "Output current in power-down, outputs at 0.4 V and vdd − 0.4 V",
+    "pd_dc_current": "Supply current in power-down once every node has settled, outputs at 0.4 V and vdd − 0.4 V",
+    "pd_entry": "Power-down entry, pd rising until every output is below 0.1 µA",
+    "wake": "Wake-up, pd falling after 20 µs of power-down until every output is within 1 % of its settled value",
+    "wake_state": "Settled output after wake-up against the working operating point",
+    "pd_hold_leak": "Leakage of the off vgp pull-up in operation, code 32",
+    "pd_modes_t99": "Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0",
 }
 
 # Benches that simulate no transistor netlist, and the model bench, name their own source.
@@ -208,6 +217,20 @@ def bench_runs(runs, bench, corners, own=True):
     return used, {corner: folders[corner] for corner in corners}
 
 
+def pd_fall(columns, path):
+    """Time at which pd falls through half its high level, after it has been high."""
+    time, pd = columns["time"], columns["v(pd)"]
+    high = max(pd)
+    if high <= 0:
+        raise DataError(f"{path}: pd never rises")
+    top = max(range(len(pd)), key=pd.__getitem__)
+    for index in range(top, len(pd) - 1):
+        if pd[index] >= high / 2 > pd[index + 1]:
+            share = (pd[index] - high / 2) / (pd[index] - pd[index + 1])
+            return time[index] + share * (time[index + 1] - time[index])
+    raise DataError(f"{path}: pd does not fall after it rises")
+
+
 def netlist_source(folder):
     """Whether a run simulated the extracted core or the schematic, from the cells that signoff gave it."""
     cells = pathlib.Path(folder) / "cells.spice"
@@ -339,6 +362,7 @@ def plot_startup(runs, corners, out):
     used, folders = bench_runs(runs, "startup", corners)
     figure, (supply_axes, current_axes) = new_figure(rows=2)
     names = ["time", "v(vdd)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
+    top = 0.0
     for corner, folder in folders.items():
         colour = CORNER_COLOURS.get(corner)
         for code, style in ((0, "-"), (63, "--")):
@@ -348,18 +372,58 @@ def plot_startup(runs, corners, out):
                 supply_axes.plot(time, columns["v(vdd)"], color=colour, linewidth=1.0,
                                  label=corner_label(corners, corner))
             for index, name in enumerate(OUTPUTS):
-                current_axes.plot(time, [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]],
-                                  color=colour, linewidth=0.9, linestyle=style,
+                current = [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]]
+                top = max(top, *current)
+                current_axes.plot(time, current, color=colour, linewidth=0.9, linestyle=style,
                                   label=f"{corner}, code {code}" if index == 0 else None)
     current_axes.axvline(20, color="#888888", linewidth=0.8)
     supply_axes.set_ylabel("vdd (V)")
     supply_axes.legend(fontsize=8, loc="lower right")
-    current_axes.set_ylim(0, 20)
+    current_axes.set_ylim(0, current_top(top))
     current_axes.set_xlabel("Time from the start of the supply ramp (µs)")
     current_axes.set_ylabel("Outputs (µA)")
     current_axes.legend(ncol=3, fontsize=7, loc="upper right")
     save(figure, out / "datasheet_startup.png")
     return used, sources_text(used, "startup")
+
+
+def current_top(peak):
+    """Top of a current axis in µA, at least 20 and above the largest current plotted."""
+    return max(20.0, 5 * math.ceil(1.05 * peak / 5))
+
+
+def plot_wake(runs, corners, out):
+    used, folders = bench_runs(runs, "pd", corners)
+    figure, (pd_axes, current_axes) = new_figure(rows=2)
+    names = ["time", "v(pd)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
+    top = 0.0
+    for corner, folder in folders.items():
+        colour = CORNER_COLOURS.get(corner)
+        for code, style in ((0, "-"), (63, "--")):
+            path = folder / f"wake_code{code}.dat"
+            columns = read_columns(path, names)
+            fall = pd_fall(columns, path)
+            if columns["time"][-1] - fall < 20e-6:
+                raise DataError(f"{path} ends {1e6 * (columns['time'][-1] - fall):.3g} µs after pd falls, "
+                                "short of the 20 µs limit")
+            time = [1e6 * (value - fall) for value in columns["time"]]
+            if code == 0:
+                pd_axes.plot(time, columns["v(pd)"], color=colour, linewidth=1.0, label=corner_label(corners, corner))
+            for index, name in enumerate(OUTPUTS):
+                current = [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]]
+                top = max([top, *(value for moment, value in zip(time, current) if -2 <= moment <= 22)])
+                current_axes.plot(time, current, color=colour, linewidth=0.9, linestyle=style,
+                                  label=f"{corner}, code {code}" if index == 0 else None)
+    current_axes.axvline(20, color="#888888", linewidth=0.8)
+    pd_axes.set_ylabel("pd (V)")
+    pd_axes.legend(fontsize=8, loc="upper right")
+    current_axes.set_xlim(-2, 22)
+    current_axes.set_ylim(0, current_top(top))
+    current_axes.set_xlabel("Time from pd falling (µs)")
+    current_axes.set_ylabel("Outputs (µA)")
+    current_axes.legend(ncol=3, fontsize=7, loc="upper right")
+    save(figure, out / "datasheet_wake.png")
+    return used, sources_text(used, "pd")
 
 
 def plot_loop(runs, corners, out):
@@ -400,9 +464,11 @@ CAPTIONS = {
     "loop": ("datasheet_loop.png", "Loop gain and phase", "Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, "
              "each corner at its own temperature. The line at −135° marks the specification's 45° phase margin",
              "loop"),
+    "wake": ("datasheet_wake.png", "Wake-up", "Wake-up after 20 µs in power-down at codes 0 (solid) and 63 (dashed), "
+             "every output, each corner at its own temperature. The line at 20 µs is the wake row's limit", "pd"),
 }
 PLOTTERS = {"temperature": plot_temperature, "trim": plot_trim, "compliance": plot_compliance,
-            "startup": plot_startup, "loop": plot_loop}
+            "startup": plot_startup, "loop": plot_loop, "wake": plot_wake}
 
 
 # characteristics table
