@@ -84,6 +84,13 @@ def test_point_names():
 
 CORNERS = {"tt": {"temp": 27.0, "vdd": 1.8}, "ss_cold": {"temp": -40.0, "vdd": 1.62}}
 CELLS = "* The cells of bench pd\n* megref_core, extracted by Magic\n"
+LOG = """Circuit: * run at tt, 1.8 v, 27 c
+end0                =  1.429776e-05 from=  4.600000e-05 to=  4.800000e-05
+code 63: entry 2.23798E-07 s, peak 4.93792E-05 A
+released = 1
+wake_peak_ua = 49.3792
+output_peak_ua = 28.3652
+"""
 
 
 def make_run(folder, key, points, values="row,where,value,unit,netlist\nwake,tt temp=27,3.9,us,schematic\n"):
@@ -97,6 +104,29 @@ def make_run(folder, key, points, values="row,where,value,unit,netlist\nwake,tt 
         write(place, "cells.spice", CELLS)
         write(place, "run.log", "".join(f"{name} = {value}\n" for name, value in figures.items()))
     return plot_datasheet.Run(folder, f"run {key}", key)
+
+
+def test_figures_are_read_from_the_run_log(tmp_path):
+    figures = plot_datasheet.read_figures(write(tmp_path, "run.log", LOG), ["wake_peak_ua", "output_peak_ua"])
+    assert figures == {"wake_peak_ua": 49.3792, "output_peak_ua": 28.3652}
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(plot_datasheet.DataError, match="missing"):
+        plot_datasheet.read_figures(tmp_path / "run.log", ["wake_peak_ua"])
+
+
+@pytest.mark.parametrize("line", [
+    "",
+    "wake_peak_ua = forty\n",
+    "wake_peak_ua = \n",
+    "wake_peak_ua = nan\n",
+    "wake_peak_ua = 49.3 uA\n",
+    "wake_peak_ua = 49.3\nwake_peak_ua = 49.3\n",
+])
+def test_garbled_or_missing_figure_fails(tmp_path, line):
+    with pytest.raises(plot_datasheet.DataError):
+        plot_datasheet.read_figures(write(tmp_path, "run.log", "released = 1\n" + line), ["wake_peak_ua"])
 
 
 def test_pd_fall_is_interpolated_at_half_level(tmp_path):
@@ -116,6 +146,60 @@ def test_current_axis_shows_the_peak():
     assert plot_datasheet.current_top(12.0) == 20.0
     assert plot_datasheet.current_top(50.814) == 55.0
     assert plot_datasheet.current_top(60.0) == 65.0
+
+
+def peak_run(folder, key, startup, wake):
+    """A run holding the startup and pd benches with the given peaks, as {point: µA}."""
+    points = {("startup", point): {"output_peak_ua": value} for point, value in startup.items()}
+    points |= {("pd", point): {"wake_peak_ua": value} for point, value in wake.items()}
+    return make_run(folder, key, points)
+
+
+def test_peak_table_known_answer(tmp_path):
+    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4, "tt_temp_-40": 50.8, "ss_cold_temp_-40": 61.5},
+                   {"tt_temp_27": 49.4, "tt_temp_-40": 57.0, "ss_cold_temp_-40": 70.2})
+    lines, used = plot_datasheet.peak_table([run], CORNERS)
+    assert lines[2:] == ["| tt | −40 | 50.8 | 57 | extracted core | A |",
+                         "| tt | 27 | 28.4 | 49.4 | extracted core | A |",
+                         "| ss_cold | −40 | 61.5 | 70.2 | extracted core | A |"]
+    assert used == [run]
+
+
+@pytest.mark.parametrize("plain, named", [(49.4, 51.2), (51.2, 49.4)])
+def test_peak_takes_the_largest_of_one_point(tmp_path, plain, named):
+    # tt and tt_temp_27 are the same point, run by two rows
+    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4}, {"tt": plain, "tt_temp_27": named})
+    peaks = plot_datasheet.peak_points([run], "pd", "wake_peak_ua", CORNERS)
+    assert peaks == {("tt", 27.0): (51.2, run)}
+
+
+@pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
+def test_peak_corner_comes_from_the_first_run_that_holds_it(tmp_path, order):
+    runs = {"A": peak_run(tmp_path / "a", "A", {"tt_temp_27": 28.4}, {"tt_temp_27": 49.4}),
+            "B": peak_run(tmp_path / "b", "B", {"tt_temp_27": 30.1, "ss_cold_temp_-40": 61.5},
+                          {"tt_temp_27": 52.0, "ss_cold_temp_-40": 70.2})}
+    lines, used = plot_datasheet.peak_table([runs[key] for key in order], CORNERS)
+    first = {"A": "| tt | 27 | 28.4 | 49.4 | extracted core | A |", "B": "| tt | 27 | 30.1 | 52 | extracted core | B |"}
+    assert lines[2:] == [first[order[0]], "| ss_cold | −40 | 61.5 | 70.2 | extracted core | B |"]
+    assert [run.key for run in used] == (["A", "B"] if order[0] == "A" else ["B"])
+
+
+def test_peak_without_its_pair_fails(tmp_path):
+    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4, "tt_temp_85": 22.5}, {"tt_temp_27": 49.4})
+    with pytest.raises(plot_datasheet.DataError, match="tt at 85"):
+        plot_datasheet.peak_table([run], CORNERS)
+
+
+def test_peak_with_a_garbled_log_fails(tmp_path):
+    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4}, {"tt_temp_27": "9.9e+99.1"})
+    with pytest.raises(plot_datasheet.DataError, match="not a number"):
+        plot_datasheet.peak_table([run], CORNERS)
+
+
+def test_peak_without_the_bench_fails(tmp_path):
+    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4}, {})
+    with pytest.raises(plot_datasheet.DataError, match="bench pd"):
+        plot_datasheet.peak_table([run], CORNERS)
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
@@ -153,3 +237,32 @@ def test_power_down_rows_are_in_the_table():
                  "pd_hold_leak", "pd_modes_t99"):
         assert name in names and name in plot_datasheet.CHARACTERISTICS
     assert not {name for name in names if name.endswith("_released")}
+
+
+def blocks(*names):
+    return "".join(f"{plot_datasheet.BEGIN.format(name=name)}\nold\n{plot_datasheet.END.format(name=name)}\n"
+                   for name in names)
+
+
+def test_datasheet_blocks_are_written(tmp_path):
+    points = {"tt_temp_27": 28.4, "ss_cold_temp_-40": 61.5, "ff_hot_temp_85": 20.9}
+    run = peak_run(tmp_path / "run", "A", points, {point: value + 10 for point, value in points.items()})
+    sheet = write(tmp_path, "datasheet.md", "# Sheet\n\n" + blocks("characteristics", "figures", "peaks"))
+    skips = [argument for plot in plot_datasheet.PLOTS for argument in ("--skip", plot)]
+    assert plot_datasheet.main(["--run", str(run.spec.parent), "run A", "--datasheet", str(sheet),
+                                "--out", str(tmp_path / "png"), *skips]) == 0
+    text = sheet.read_text()
+    assert "| ss_cold | −40 | 61.5 | 71.5 | extracted core | A |" in text
+    assert "| Wake-up, pd falling after 20 µs of power-down" in text
+    assert "Figure 6 (wake-up, from the pd bench) was left out of this update." in text
+    assert "\nold\n" not in text
+
+
+def test_datasheet_without_the_peak_block_fails(tmp_path):
+    points = {"tt_temp_27": 28.4, "ss_cold_temp_-40": 61.5, "ff_hot_temp_85": 20.9}
+    run = peak_run(tmp_path / "run", "A", points, points)
+    sheet = write(tmp_path, "datasheet.md", "# Sheet\n\n" + blocks("characteristics", "figures"))
+    skips = [argument for plot in plot_datasheet.PLOTS for argument in ("--skip", plot)]
+    assert plot_datasheet.main(["--run", str(run.spec.parent), "run A", "--datasheet", str(sheet),
+                                "--out", str(tmp_path / "png"), *skips]) == 1
+    assert "\nold\n" in sheet.read_text()

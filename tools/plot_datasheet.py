@@ -59,6 +59,9 @@ CHARACTERISTICS = {
     "pd_modes_t99": "Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0",
 }
 
+# Largest output current during start-up and wake-up, as (bench, figure in its run.log)
+PEAKS = (("startup", "output_peak_ua"), ("pd", "wake_peak_ua"))
+
 # Benches that simulate no transistor netlist, and the model bench, name their own source.
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout", "model": "model against transistors"}
 
@@ -215,6 +218,30 @@ def bench_runs(runs, bench, corners, own=True):
         held = [f"{run.spec}: {', '.join(run.points(bench)) or 'none'}" for run in runs]
         raise DataError(f"no run holds bench {bench} at {', '.join(missing)} ({'; '.join(held)})")
     return used, {corner: folders[corner] for corner in corners}
+
+
+def read_figures(path, names):
+    """Figures printed as "name = value" in a bench's run.log, as {name: value}."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing; the bench writes it, so rerun the bench on this commit")
+    found = {name: [] for name in names}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in found:
+            found[name.strip()].append((number, value.strip()))
+    figures = {}
+    for name, lines in found.items():
+        if len(lines) != 1:
+            raise DataError(f"{path} prints {name} {len(lines)} times, not once")
+        number, value = lines[0]
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise DataError(f"{path}:{number}: {name} is {value!r}, not a number") from None
+        if not math.isfinite(figures[name]):
+            raise DataError(f"{path}:{number}: {name} is {value!r}, not a finite number")
+    return figures
 
 
 def pd_fall(columns, path):
@@ -553,6 +580,63 @@ def table(runs):
     return lines
 
 
+# peak output currents
+
+def point_key(corners, point):
+    """(corner, temperature) of a run folder's name, the corner's own temperature where the name gives none."""
+    corner, conditions = parse_point(point)
+    if corner not in corners:
+        return None
+    return corner, conditions.get("temp", corners[corner]["temp"])
+
+
+def peak_points(runs, bench, figure, corners):
+    """{(corner, temperature): (largest figure, run)} of one bench, each corner from the first run that holds it."""
+    peaks, covered = {}, set()
+    for run in runs:
+        found = {}
+        for point, folder in run.points(bench).items():
+            key = point_key(corners, point)
+            if key is None or key[0] in covered:
+                continue
+
+            # a point can be run twice, for instance with and without its temperature in the name
+            value = read_figures(folder / "run.log", [figure])[figure]
+            if key not in found or value > found[key][0]:
+                found[key] = (value, run)
+        peaks.update(found)
+        covered |= {corner for corner, _ in found}
+    if not peaks:
+        raise DataError(f"no run holds bench {bench} ({'; '.join(str(run.spec) for run in runs)})")
+    return peaks
+
+
+def peak_table(runs, corners):
+    """Lines of the peak-current table and the runs that it uses."""
+    columns = [peak_points(runs, bench, figure, corners) for bench, figure in PEAKS]
+    points = set(columns[0])
+    if any(set(peaks) != points for peaks in columns):
+        lacking = sorted(set.union(*map(set, columns)) - set.intersection(*map(set, columns)))
+        raise DataError("the start-up and wake-up peaks are not held at the same points, so "
+                        + ", ".join(f"{corner} at {temp:g} °C" for corner, temp in lacking) + " would be blank")
+    order = list(corners)
+    used = []
+    lines = ["| Corner | Temperature (°C) | During start-up (µA) | During wake-up (µA) | Source | Run |",
+             "|---|---|---|---|---|---|"]
+    for corner, temp in sorted(points, key=lambda key: (order.index(key[0]), key[1])):
+        cells = [peaks[corner, temp] for peaks in columns]
+        source = " and ".join(sorted({bench_source(run, bench) for (bench, _), (_, run) in zip(PEAKS, cells)}))
+        holders = []
+        for _, run in cells:
+            if run not in holders:
+                holders.append(run)
+            if run not in used:
+                used.append(run)
+        lines.append(f"| {corner} | {number(temp)} | {number(cells[0][0])} | {number(cells[1][0])} | {source} | "
+                     f"{keys_text(holders)} |")
+    return lines, [run for run in runs if run in used]
+
+
 def runs_text(runs):
     return [f"Run {run.key}: {run.label} (`{run.spec.parent.relative_to(ROOT) if run.spec.parent.is_relative_to(ROOT) else run.spec.parent}`)."
             for run in runs]
@@ -617,8 +701,14 @@ def main(argv=None):
         text = path.read_text()
         text = replace_block(text, "characteristics", table(runs) + [""] + runs_text(runs))
         text = replace_block(text, "figures", figure_lines(made, runs))
+
+        # peak output currents
+        print("plot_datasheet: reading the start-up and wake-up peaks", flush=True)
+        peaks, used = peak_table(runs, corners)
+        text = replace_block(text, "peaks", peaks + [""] + runs_text(used))
         path.write_text(text)
-        print(f"plot_datasheet: wrote the characteristics table and {len(made)} figures into {path.name}")
+        print(f"plot_datasheet: wrote the characteristics table, {len(made)} figures and {len(peaks) - 2} rows "
+              f"of peak currents into {path.name}")
     except DataError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
