@@ -14,7 +14,7 @@ PROJECT_CONFIG = ROOT / "signoff" / "megref.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SWEEP_HEADER = ["temp_c", "output", "transistor_a", "model_a"]
 OUTPUTS = ("isrc0", "isrc1", "isnk0", "isnk1")
-PLOTS = ("temperature", "trim", "compliance", "startup", "loop")
+PLOTS = ("temperature", "trim", "compliance", "startup", "loop", "wake")
 WIDTH_IN, HEIGHT_IN, DPI = 7.0, 4.5, 100
 
 CORNER_COLOURS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ff_hot": "#c0392b"}
@@ -48,7 +48,19 @@ CHARACTERISTICS = {
     "startup_state": "Final output after the supply ramp against the working operating point",
     "startup_margin": "Start-up release margin, node a above the sense pnp",
     "compliance": "Output change over 0.4 V to vdd − 0.4 V from its mid-rail value, code 32",
+    "pd_current": "Supply current in power-down, codes 0 and 63, mean over 15 to 20 µs after pd rises",
+    "pd_current_typical": "Supply current in power-down at tt and 27 °C, codes 0 and 63",
+    "pd_output": "Output current in power-down, outputs at 0.4 V and vdd − 0.4 V",
+    "pd_dc_current": "Supply current in power-down once every node has settled, outputs at 0.4 V and vdd − 0.4 V",
+    "pd_entry": "Power-down entry, pd rising until every output is below 0.1 µA",
+    "wake": "Wake-up, pd falling after 20 µs of power-down until every output is within 1 % of its settled value",
+    "wake_state": "Settled output after wake-up against the working operating point",
+    "pd_hold_leak": "Leakage of the off vgp pull-up in operation, code 32",
+    "pd_modes_t99": "Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0",
 }
+
+# Largest output current during start-up and wake-up, as (bench, figure in its run.log)
+PEAKS = (("startup", "output_peak_ua"), ("pd", "wake_peak_ua"))
 
 # Benches that simulate no transistor netlist, and the model bench, name their own source.
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout", "model": "model against transistors"}
@@ -168,14 +180,14 @@ def parse_point(name):
     return name, conditions
 
 
-def own_conditions(corners, points):
-    """The run folders of one bench at each corner's own temperature, as {corner: path}."""
+def own_conditions(corners, points, own=True):
+    """One run folder of a bench at each corner, at the corner's own temperature when own is set, as {corner: path}."""
     chosen = {}
     for point, path in points.items():
         corner, conditions = parse_point(point)
         if corner not in corners:
             continue
-        if "temp" in conditions and abs(conditions["temp"] - corners[corner]["temp"]) > 0.01:
+        if own and "temp" in conditions and abs(conditions["temp"] - corners[corner]["temp"]) > 0.01:
             continue
         chosen[corner] = path
     return chosen
@@ -192,16 +204,58 @@ def corner_label(corners, corner):
 
 
 def bench_runs(runs, bench, corners, own=True):
-    """(run, {corner: run folder}) of the first run that holds this bench at every corner."""
+    """(runs used, {corner: run folder}) of one bench, each corner from the first run that holds it."""
+    used, folders = [], {}
     for run in runs:
-        points = run.points(bench)
-        chosen = own_conditions(corners, points) if own else points
-        if own and set(chosen) == set(corners):
-            return run, {corner: chosen[corner] for corner in corners}
-        if not own and chosen:
-            return run, chosen
-    held = [f"{run.spec}: {', '.join(run.points(bench)) or 'none'}" for run in runs]
-    raise DataError(f"no run holds bench {bench} at every corner ({'; '.join(held)})")
+        chosen = own_conditions(corners, run.points(bench), own)
+        for corner in corners:
+            if corner in chosen and corner not in folders:
+                folders[corner] = chosen[corner]
+                if run not in used:
+                    used.append(run)
+    missing = [corner for corner in corners if corner not in folders]
+    if missing:
+        held = [f"{run.spec}: {', '.join(run.points(bench)) or 'none'}" for run in runs]
+        raise DataError(f"no run holds bench {bench} at {', '.join(missing)} ({'; '.join(held)})")
+    return used, {corner: folders[corner] for corner in corners}
+
+
+def read_figures(path, names):
+    """Figures printed as "name = value" in a bench's run.log, as {name: value}."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DataError(f"{path} is missing; the bench writes it, so rerun the bench on this commit")
+    found = {name: [] for name in names}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in found:
+            found[name.strip()].append((number, value.strip()))
+    figures = {}
+    for name, lines in found.items():
+        if len(lines) != 1:
+            raise DataError(f"{path} prints {name} {len(lines)} times, not once")
+        number, value = lines[0]
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise DataError(f"{path}:{number}: {name} is {value!r}, not a number") from None
+        if not math.isfinite(figures[name]):
+            raise DataError(f"{path}:{number}: {name} is {value!r}, not a finite number")
+    return figures
+
+
+def pd_fall(columns, path):
+    """Time at which pd falls through half its high level, after it has been high."""
+    time, pd = columns["time"], columns["v(pd)"]
+    high = max(pd)
+    if high <= 0:
+        raise DataError(f"{path}: pd never rises")
+    top = max(range(len(pd)), key=pd.__getitem__)
+    for index in range(top, len(pd) - 1):
+        if pd[index] >= high / 2 > pd[index + 1]:
+            share = (pd[index] - high / 2) / (pd[index] - pd[index + 1])
+            return time[index] + share * (time[index + 1] - time[index])
+    raise DataError(f"{path}: pd does not fall after it rises")
 
 
 def netlist_source(folder):
@@ -211,6 +265,15 @@ def netlist_source(folder):
         raise DataError(f"{cells} is missing, so the source of this run's figures is unknown")
     extracted = re.findall(r"(?m)^\* (\S+), extracted by Magic", cells.read_text())
     return "extracted core" if "megref_core" in extracted else "schematic"
+
+
+def sources_text(runs, bench):
+    return " and ".join(sorted({bench_source(run, bench) for run in runs}))
+
+
+def keys_text(runs):
+    keys = [run.key for run in runs]
+    return keys[0] if len(keys) == 1 else ", ".join(keys[:-1]) + " and " + keys[-1]
 
 
 def bench_source(run, bench):
@@ -255,10 +318,7 @@ def save(figure, path):
 
 
 def plot_temperature(runs, corners, out):
-    run, folders = bench_runs(runs, "model", corners, own=False)
-    missing = [corner for corner in corners if corner not in folders]
-    if missing:
-        raise DataError(f"{run.spec / 'model'} has no run folder for {', '.join(missing)}")
+    used, folders = bench_runs(runs, "model", corners, own=False)
     figure, axes = new_figure()
     for corner in corners:
         sweep = read_sweep(folders[corner] / "sweep.csv")
@@ -273,11 +333,11 @@ def plot_temperature(runs, corners, out):
     axes.set_ylabel("Trimmed output (µA)")
     axes.legend(ncol=3, fontsize=8)
     save(figure, out / "datasheet_temperature.png")
-    return run, bench_source(run, "model")
+    return used, sources_text(used, "model")
 
 
 def plot_trim(runs, corners, out):
-    run, folders = bench_runs(runs, "trim", corners)
+    used, folders = bench_runs(runs, "trim", corners)
     figure, axes = new_figure()
     for corner, folder in folders.items():
         columns = read_columns(folder / "trim.dat", ["code_axis", *OUTPUTS])
@@ -294,11 +354,11 @@ def plot_trim(runs, corners, out):
     axes.set_xlim(0, 63)
     axes.legend(title="sources solid, sinks dotted", fontsize=8)
     save(figure, out / "datasheet_trim.png")
-    return run, bench_source(run, "trim")
+    return used, sources_text(used, "trim")
 
 
 def plot_compliance(runs, corners, out):
-    run, folders = bench_runs(runs, "compliance", corners)
+    used, folders = bench_runs(runs, "compliance", corners)
     figure, axes = new_figure()
     names = ["time", "v(out)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
     for corner, folder in folders.items():
@@ -322,13 +382,14 @@ def plot_compliance(runs, corners, out):
     axes.set_ylabel("Change from the mid-rail value (%)")
     axes.legend(title="sources solid, sinks dotted", fontsize=8, loc="lower center")
     save(figure, out / "datasheet_compliance.png")
-    return run, bench_source(run, "compliance")
+    return used, sources_text(used, "compliance")
 
 
 def plot_startup(runs, corners, out):
-    run, folders = bench_runs(runs, "startup", corners)
+    used, folders = bench_runs(runs, "startup", corners)
     figure, (supply_axes, current_axes) = new_figure(rows=2)
     names = ["time", "v(vdd)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
+    top = 0.0
     for corner, folder in folders.items():
         colour = CORNER_COLOURS.get(corner)
         for code, style in ((0, "-"), (63, "--")):
@@ -338,22 +399,62 @@ def plot_startup(runs, corners, out):
                 supply_axes.plot(time, columns["v(vdd)"], color=colour, linewidth=1.0,
                                  label=corner_label(corners, corner))
             for index, name in enumerate(OUTPUTS):
-                current_axes.plot(time, [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]],
-                                  color=colour, linewidth=0.9, linestyle=style,
+                current = [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]]
+                top = max(top, *current)
+                current_axes.plot(time, current, color=colour, linewidth=0.9, linestyle=style,
                                   label=f"{corner}, code {code}" if index == 0 else None)
     current_axes.axvline(20, color="#888888", linewidth=0.8)
     supply_axes.set_ylabel("vdd (V)")
     supply_axes.legend(fontsize=8, loc="lower right")
-    current_axes.set_ylim(0, 20)
+    current_axes.set_ylim(0, current_top(top))
     current_axes.set_xlabel("Time from the start of the supply ramp (µs)")
     current_axes.set_ylabel("Outputs (µA)")
     current_axes.legend(ncol=3, fontsize=7, loc="upper right")
     save(figure, out / "datasheet_startup.png")
-    return run, bench_source(run, "startup")
+    return used, sources_text(used, "startup")
+
+
+def current_top(peak):
+    """Top of a current axis in µA, at least 20 and above the largest current plotted."""
+    return max(20.0, 5 * math.ceil(1.05 * peak / 5))
+
+
+def plot_wake(runs, corners, out):
+    used, folders = bench_runs(runs, "pd", corners)
+    figure, (pd_axes, current_axes) = new_figure(rows=2)
+    names = ["time", "v(pd)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
+    top = 0.0
+    for corner, folder in folders.items():
+        colour = CORNER_COLOURS.get(corner)
+        for code, style in ((0, "-"), (63, "--")):
+            path = folder / f"wake_code{code}.dat"
+            columns = read_columns(path, names)
+            fall = pd_fall(columns, path)
+            if columns["time"][-1] - fall < 20e-6:
+                raise DataError(f"{path} ends {1e6 * (columns['time'][-1] - fall):.3g} µs after pd falls, "
+                                "short of the 20 µs limit")
+            time = [1e6 * (value - fall) for value in columns["time"]]
+            if code == 0:
+                pd_axes.plot(time, columns["v(pd)"], color=colour, linewidth=1.0, label=corner_label(corners, corner))
+            for index, name in enumerate(OUTPUTS):
+                current = [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]]
+                top = max([top, *(value for moment, value in zip(time, current) if -2 <= moment <= 22)])
+                current_axes.plot(time, current, color=colour, linewidth=0.9, linestyle=style,
+                                  label=f"{corner}, code {code}" if index == 0 else None)
+    current_axes.axvline(20, color="#888888", linewidth=0.8)
+    pd_axes.set_ylabel("pd (V)")
+    pd_axes.legend(fontsize=8, loc="upper right")
+    current_axes.set_xlim(-2, 22)
+    current_axes.set_ylim(0, current_top(top))
+    current_axes.set_xlabel("Time from pd falling (µs)")
+    current_axes.set_ylabel("Outputs (µA)")
+    current_axes.legend(ncol=3, fontsize=7, loc="upper right")
+    save(figure, out / "datasheet_wake.png")
+    return used, sources_text(used, "pd")
 
 
 def plot_loop(runs, corners, out):
-    run, folders = bench_runs(runs, "loop", corners)
+    used, folders = bench_runs(runs, "loop", corners)
     figure, (gain_axes, phase_axes) = new_figure(rows=2)
     for corner, folder in folders.items():
         colour = CORNER_COLOURS.get(corner)
@@ -373,7 +474,7 @@ def plot_loop(runs, corners, out):
     phase_axes.set_xlabel("Frequency (Hz)")
     gain_axes.legend(ncol=3, fontsize=7, loc="lower left")
     save(figure, out / "datasheet_loop.png")
-    return run, bench_source(run, "loop")
+    return used, sources_text(used, "loop")
 
 
 CAPTIONS = {
@@ -390,9 +491,11 @@ CAPTIONS = {
     "loop": ("datasheet_loop.png", "Loop gain and phase", "Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, "
              "each corner at its own temperature. The line at −135° marks the specification's 45° phase margin",
              "loop"),
+    "wake": ("datasheet_wake.png", "Wake-up", "Wake-up after 20 µs in power-down at codes 0 (solid) and 63 (dashed), "
+             "every output, each corner at its own temperature. The line at 20 µs is the wake row's limit", "pd"),
 }
 PLOTTERS = {"temperature": plot_temperature, "trim": plot_trim, "compliance": plot_compliance,
-            "startup": plot_startup, "loop": plot_loop}
+            "startup": plot_startup, "loop": plot_loop, "wake": plot_wake}
 
 
 # characteristics table
@@ -441,24 +544,97 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def where_corner(where):
+    return where.split()[0].rstrip(",")
+
+
+def row_entries(runs, name):
+    """(entries, runs used) of one row, each corner's entries from the first run that holds the row there."""
+    entries, used, covered = [], [], set()
+    for run in runs:
+        found = [entry for entry in run.values
+                 if entry["row"] == name and where_corner(entry["where"]) not in covered]
+        if found:
+            entries += found
+            used.append(run)
+            covered |= {where_corner(entry["where"]) for entry in found}
+    return entries, used
+
+
 def table(runs):
     lines = ["| Characteristic | Limit | Min | Typ | Max | Unit | Source | Run |", "|---|---|---|---|---|---|---|---|"]
     for row in spec_rows():
         name = row["name"]
         unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
-        holder = next((run for run in runs if any(entry["row"] == name for entry in run.values)), None)
+        entries, holders = row_entries(runs, name)
         description = CHARACTERISTICS.get(name, row.get("about", name))
-        if holder is None:
+        if not entries:
             lines.append(f"| {description} ({name}) | {limit_text(row)} | not measured in these runs | | | {unit} | | |")
             continue
-        entries = [entry for entry in holder.values if entry["row"] == name]
         values = [entry["value"] for entry in entries]
         typical = [entry["value"] for entry in entries if is_typical(entry["where"])]
         typ = number(sum(typical) / len(typical)) if typical else "–"
-        source = bench_source(holder, row["figure"].partition(".")[0])
+        source = sources_text(holders, row["figure"].partition(".")[0])
         lines.append(f"| {description} ({name}) | {limit_text(row)} | {number(min(values))} | {typ} | "
-                     f"{number(max(values))} | {unit} | {source} | {holder.key} |")
+                     f"{number(max(values))} | {unit} | {source} | {keys_text(holders)} |")
     return lines
+
+
+# peak output currents
+
+def point_key(corners, point):
+    """(corner, temperature) of a run folder's name, the corner's own temperature where the name gives none."""
+    corner, conditions = parse_point(point)
+    if corner not in corners:
+        return None
+    return corner, conditions.get("temp", corners[corner]["temp"])
+
+
+def peak_points(runs, bench, figure, corners):
+    """{(corner, temperature): (largest figure, run)} of one bench, each corner from the first run that holds it."""
+    peaks, covered = {}, set()
+    for run in runs:
+        found = {}
+        for point, folder in run.points(bench).items():
+            key = point_key(corners, point)
+            if key is None or key[0] in covered:
+                continue
+
+            # a point can be run twice, for instance with and without its temperature in the name
+            value = read_figures(folder / "run.log", [figure])[figure]
+            if key not in found or value > found[key][0]:
+                found[key] = (value, run)
+        peaks.update(found)
+        covered |= {corner for corner, _ in found}
+    if not peaks:
+        raise DataError(f"no run holds bench {bench} ({'; '.join(str(run.spec) for run in runs)})")
+    return peaks
+
+
+def peak_table(runs, corners):
+    """Lines of the peak-current table and the runs that it uses."""
+    columns = [peak_points(runs, bench, figure, corners) for bench, figure in PEAKS]
+    points = set(columns[0])
+    if any(set(peaks) != points for peaks in columns):
+        lacking = sorted(set.union(*map(set, columns)) - set.intersection(*map(set, columns)))
+        raise DataError("the start-up and wake-up peaks are not held at the same points, so "
+                        + ", ".join(f"{corner} at {temp:g} °C" for corner, temp in lacking) + " would be blank")
+    order = list(corners)
+    used = []
+    lines = ["| Corner | Temperature (°C) | During start-up (µA) | During wake-up (µA) | Source | Run |",
+             "|---|---|---|---|---|---|"]
+    for corner, temp in sorted(points, key=lambda key: (order.index(key[0]), key[1])):
+        cells = [peaks[corner, temp] for peaks in columns]
+        source = " and ".join(sorted({bench_source(run, bench) for (bench, _), (_, run) in zip(PEAKS, cells)}))
+        holders = []
+        for _, run in cells:
+            if run not in holders:
+                holders.append(run)
+            if run not in used:
+                used.append(run)
+        lines.append(f"| {corner} | {number(temp)} | {number(cells[0][0])} | {number(cells[1][0])} | {source} | "
+                     f"{keys_text(holders)} |")
+    return lines, [run for run in runs if run in used]
 
 
 def runs_text(runs):
@@ -484,10 +660,11 @@ def figure_lines(made, runs):
         if plot not in made:
             lines += [f"Figure {index} ({title.lower()}, from the {bench} bench) was left out of this update.", ""]
             continue
-        run, source = made[plot]
+        used, source = made[plot]
         lines += [f"![{title}]({image})", "",
-                  f"*Figure {index}. {caption}. From the {bench} bench in run {run.key}, {source}.*", ""]
-    used = {run.key for run, _ in made.values()}
+                  f"*Figure {index}. {caption}. From the {bench} bench in {'run' if len(used) == 1 else 'runs'} "
+                  f"{keys_text(used)}, {source}.*", ""]
+    used = {run.key for runs_used, _ in made.values() for run in runs_used}
     return lines + runs_text([run for run in runs if run.key in used])
 
 
@@ -524,8 +701,14 @@ def main(argv=None):
         text = path.read_text()
         text = replace_block(text, "characteristics", table(runs) + [""] + runs_text(runs))
         text = replace_block(text, "figures", figure_lines(made, runs))
+
+        # peak output currents
+        print("plot_datasheet: reading the start-up and wake-up peaks", flush=True)
+        peaks, used = peak_table(runs, corners)
+        text = replace_block(text, "peaks", peaks + [""] + runs_text(used))
         path.write_text(text)
-        print(f"plot_datasheet: wrote the characteristics table and {len(made)} figures into {path.name}")
+        print(f"plot_datasheet: wrote the characteristics table, {len(made)} figures and {len(peaks) - 2} rows "
+              f"of peak currents into {path.name}")
     except DataError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)
         return 1
