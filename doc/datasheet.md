@@ -135,6 +135,16 @@ Run A: signoff run signoff/megref.toml on commit bf1a275 (`build/signoff/megref`
 Run B: signoff run signoff/megref_core.toml on commit bf1a275 (`build/signoff/megref_core`).
 <!-- END characteristics -->
 
+### Peak output currents
+
+The outputs overshoot while the start-up pulls the core up, on a supply ramp and on every wake-up.
+The table gives the largest current of any output during the start from the 10 µs supply ramp
+(startup bench) and after pd falls (pd bench), over codes 0 and 63. Size the mirror that megref
+feeds, and anything that its current sets, for these peaks.
+
+<!-- BEGIN peaks: written by tools/plot_datasheet.py; edit the script, not this block -->
+<!-- END peaks -->
+
 ## Not characterised
 
 The following are not characterised, and no figure above covers them:
@@ -187,7 +197,7 @@ After `signoff run` on both configurations (as `.ci/run` does), give the commit 
     make datasheet-plots COMMIT=abc1234
 
 The script reads `spec/values.csv` of each run folder, and the files that the trim, compliance,
-startup, loop and model benches write into their own run folders. It stops with an error when a
+startup, pd, loop and model benches write into their own run folders. It stops with an error when a
 file is missing or cannot be read. To plot from `signoff sim` runs instead, give each output folder
 and the words that name its run:
 
