@@ -7,8 +7,9 @@ xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * start the bias from a resistor, because every core copy is zero in the zero state
-* series switch cuts the branch in power-down; 3 kohm on, under 0.1 % of the resistor
-xsb rtopb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Cut the branch in power-down. lvt, so that it conducts early in a supply ramp at ss and -40 C
+* (doc/notes/startup-bias-switch.md); 10 kohm on, 0.2 % of the resistor.
+xsb rtopb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 4.7 Mohm, 0.21 to 0.28 uA from ss to ff
 xrb rtopb bias vss sky130_fd_pr__res_high_po w=0.35 l=4800
 * Clamp the bias line in power-down. Its diodes would let it float down as 1/t.

@@ -77,6 +77,35 @@ it is a deliberate test bug.
 
 The patches are in `tests/cases/faults/`.
 
+## Power-down
+
+pd high powers megref down. One inverter in the start-up makes pdb, and each hold sits in the block
+that owns its node, off in operation:
+
+| Node or branch | In power-down | Device |
+|---|---|---|
+| vgp | pulled to vdd, so the core mirror and every copy are off | pMOS on pdb, start-up |
+| start-up bias (4.7 MΩ branch) | cut at vdd, and the bias line clamped to vss | pMOS on pd, nMOS on pd, start-up |
+| engage | held at vss, so the pull-downs never fight the vgp pull-up | nMOS on pd, start-up |
+| compare | held at vdd, so the pMOS that drives engage is off | pMOS on pdb, start-up |
+| idle | held at vss, so xdf stays off once node a has fallen | nMOS on pd, start-up |
+| vbpc string | cut at vss, so vbpc rises and the pMOS cascodes are off | nMOS on pdb, distribution |
+| vbnc string | cut at vdd, so vbnc falls and the nMOS cascodes are off | pMOS on pd, distribution |
+| ref | clamped to vss | nMOS on pd, distribution |
+| pg | clamped to vdd | pMOS on pdb, distribution |
+
+The drawn core holds none of them. The decoder stays powered, so the trim code is kept. When pd
+falls the start-up engages as it does on a supply ramp and lets go once Q1 carries its share of
+branch A, so a pd pulse of any length ends in a working core. The idle hold is not in the plan's
+table. Without it the supply current in power-down grows to tens of µA as idle charges (see
+`doc/notes/startup-idle-hold.md`).
+
+The pd bench runs from the working point, raises pd for 20 µs and lowers it again, at codes 0 and
+63. The pd_leak bench takes the operating points in power-down with every output at 0.4 V and at
+vdd − 0.4 V, and the off vgp pull-up's leakage in operation. The pd_modes bench gives a 200 ns and a
+2 µs pd pulse and holds pd high through the supply ramp until 20 µs, at code 0. `make pd-toggle`
+toggles pd at 10 kHz for five cycles at ss_cold and −40 °C, outside CI (`doc/notes/review-runs.md`).
+
 ## Ports
 
 | Port | Direction | Description |
@@ -250,6 +279,7 @@ as the code rises. The logic bench catches it.
 | `make tc-codes` | the tc bench at tt with the code forced to 8, 32 and 49 |
 | `make switch-op` | connect-switch resistance and the R2a/R2b current balance at ss_cold, codes 0, 32 and 63 |
 | `make iq-hot` | the released start-up's current into vgp at ff, 85 °C |
+| `make pd-toggle` | pd toggled at 10 kHz for five cycles at ss_cold, −40 °C, codes 0 and 63 |
 | `make crossings` | each block's shortest bench at the crossings of the corners (slow and cold, fast and hot at 1.62 V, passives against transistors) |
 | `make logic` | the decoder's Icarus bench, as the sign-off runs it (also `signoff sim signoff/megref.toml logic`) |
 | `make flow` | the decoder through the stock OpenROAD flow, as the sign-off runs it (also `signoff sim signoff/megref.toml flow`) |
