@@ -55,16 +55,17 @@ has about 1 V of gate drive there while the pMOS half is near its threshold.
 
 ## pd toggled at 10 kHz (`make pd-toggle`)
 
-ss_cold, −40 °C, 1.62 V, codes 0 and 63, schematic core, on the sources of commit b8a19f1. pd is
+ss_cold, −40 °C, 1.62 V, codes 0 and 63, schematic core, on the sources of commit b625300. pd is
 high for 50 µs every 100 µs, five times, starting from the working operating point, and each wake
 is judged over the 5 µs that end 0.5 µs before the next entry.
 
 | Code | Wakes released | t99 after pd falls, each wake | Settled value against the operating point |
 |---|---|---|---|
-| 0 | 5 of 5 | 3.98 µs | 6.5·10⁻⁶ % |
+| 0 | 5 of 5 | 3.98 to 3.99 µs | 6.6·10⁻⁶ % |
 | 63 | 5 of 5 | 3.34 to 3.35 µs | 2.5·10⁻⁵ % |
 
 Every wake ends in the working state within 4 µs, against the 20 µs of the wake row, and the
 engage line is below 1 mV at the end of each. The run took 11 min on one core, which is why it is
-kept out of CI. A first run of this deck judged each wake over a window that reached into the next
+kept out of CI. A run on commit b8a19f1, before the start-up's bias switch became lvt, gave the same
+figures to 0.01 µs. A first run of this deck judged each wake over a window that reached into the next
 entry, so every wake but the last read t99 = 50 µs. The window now ends 0.5 µs before pd rises.
