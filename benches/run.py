@@ -11,6 +11,16 @@ CELL_LIBRARY = f"{PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_
 OUTPUTS = ("isrc0", "isrc1", "isnk0", "isnk1")
 TIMEOUT_S = 600
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+# A failed operating point leaves the previous point's vectors in place, so the point decks stop
+# ngspice at the first one instead.
+POINT_INIT = SPICEINIT + "set strict_errorhandling\n"
+
+# Newton from the nodesets fails at 20 of the 22 accuracy points after its 100 iterations, and at the
+# other two it stops up to 0.1 % short of the solution, so every point goes straight to dynamic gmin
+# stepping, which ends within 1e-9. Steps of 2 in gmin take about a tenth fewer iterations in all than
+# the default 10. A zero step size deselects the transient operating point, whose settled state is no
+# DC solution.
+SOLVER = ["optran 0 1 1 0 1e-6 0", "option gminfactor=2"]
 
 
 class BenchError(RuntimeError):
@@ -139,41 +149,68 @@ vo_isnk1 isnk1 0 0.9
 """
 
 
-def control_point(label, temp, supply, code, output_voltage, supply_current=False):
-    """Control lines for one operating point; prints a RESULT line per output and the release check."""
+def group_points(points):
+    """Points that share temperature, supply, code and output voltage, as [(conditions, labels)]."""
+    groups = {}
+    for label, *conditions in points:
+        groups.setdefault(tuple(conditions), []).append(label)
+    return list(groups.items())
+
+
+def control_point(labels, temp, supply, code, output_voltage, supply_current=False):
+    """Control lines for one operating point; prints its RESULT lines under every label given."""
     bits = [(code >> bit) & 1 for bit in range(6)]
     lines = [f"set temp = {temp}", f"alter vsup dc = {supply}"]
     lines += [f"alter vt{bit} dc = {supply * value}" for bit, value in enumerate(bits)]
     lines += [f"alter vo_{name} dc = {output_voltage}" for name in OUTPUTS]
     lines.append("op")
-    lines.append("let engage = v(xdut.xbody.xstartup.engage)")
-    lines.append(f"echo \"RESULT {label} engage $&engage\"")
-    lines.append("let node = v(xdut.xbody.a)")
-    lines.append(f"echo \"RESULT {label} va $&node\"")
-    lines.append("let current = i(vo_isrc0)")
-    lines.append(f"echo \"RESULT {label} isrc0 $&current\"")
-    lines.append("let current = i(vo_isrc1)")
-    lines.append(f"echo \"RESULT {label} isrc1 $&current\"")
-    lines.append("let current = -i(vo_isnk0)")
-    lines.append(f"echo \"RESULT {label} isnk0 $&current\"")
-    lines.append("let current = -i(vo_isnk1)")
-    lines.append(f"echo \"RESULT {label} isnk1 $&current\"")
+    quantities = [("engage", "engage", "v(xdut.xbody.xstartup.engage)"), ("node", "va", "v(xdut.xbody.a)"),
+                  ("current", "isrc0", "i(vo_isrc0)"), ("current", "isrc1", "i(vo_isrc1)"),
+                  ("current", "isnk0", "-i(vo_isnk0)"), ("current", "isnk1", "-i(vo_isnk1)")]
     if supply_current:
-        lines.append("let current = -i(vsup)")
-        lines.append(f"echo \"RESULT {label} supply $&current\"")
+        quantities.append(("current", "supply", "-i(vsup)"))
+    for vector, quantity, expression in quantities:
+        lines.append(f"let {vector} = {expression}")
+        lines += [f"echo \"RESULT {label} {quantity} $&{vector}\"" for label in labels]
     return lines
 
 
 def simulate(env, name, points, supply_current=False):
     """Run one deck of operating points; returns {label: {quantity: value}}."""
-    control = [ "let engage = 0", "let current = 0", "let node = 0"]
-    for point in points:
-        control += control_point(*point, supply_current=supply_current)
+    groups = group_points(points)
+    control = SOLVER + ["let engage = 0", "let current = 0", "let node = 0"]
+    for conditions, labels in groups:
+        control += control_point(labels, *conditions, supply_current=supply_current)
     deck = f"megref {name}\n" + circuit(env) + ".control\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"
-    print(f"bench: running {name}.sp with {len(points)} operating points", flush=True)
-    output = ngspice(env["SIGNOFF_DIR"], name, deck)
+    print(f"bench: running {name}.sp with {len(points)} points, {len(groups)} operating points", flush=True)
+    labels = [point[0] for point in points]
+    log = pathlib.Path(env["SIGNOFF_DIR"]) / f"{name}.log"
+    try:
+        output = ngspice(env["SIGNOFF_DIR"], name, deck, POINT_INIT)
+    except BenchError:
+        text = log.read_text() if log.is_file() else ""
+        if "could not be simulated" in text:
+            raise BenchError(f"{name}: no operating point at {first_unfinished(text, labels)}; see {name}.log") from None
+        raise
+    fallbacks = gmin_failures(log.read_text())
+    if fallbacks:
+        print(f"bench: {fallbacks} operating points of {name}.sp needed more than dynamic gmin stepping", flush=True)
     required = ("engage",) + OUTPUTS + (("supply",) if supply_current else ())
-    return parse_results(output, [point[0] for point in points], name, required)
+    return parse_results(output, labels, name, required)
+
+
+def first_unfinished(text, labels):
+    """The first label that printed no RESULT line, which is where a stopped run failed."""
+    done = {line.split()[1] for line in text.splitlines() if line.startswith("RESULT ") and len(line.split()) > 1}
+    for label in labels:
+        if label not in done:
+            return label
+    raise BenchError("the run stopped after every point had printed its results")
+
+
+def gmin_failures(text):
+    """How many operating points fell back from dynamic gmin stepping to the slower methods."""
+    return text.count("Dynamic gmin stepping failed")
 
 
 def ngspice(folder, name, deck, init=SPICEINIT):
