@@ -17,3 +17,20 @@ faults 182 s, since each fault reruns only the row that it aims at (the model fa
 bench at three corners, about 2.3 CPU-minutes each). The core's sign-off took about 25 s and the
 tests under a second. Its figures equal those of the sign-off run on commit bf1a275 that the README
 and the datasheet quote, value for value in `spec/values.csv`.
+
+The accuracy bench was then timed alone, one corner at a time, with `signoff sim signoff/megref.toml
+accuracy --corner CORNER --samples 2 -j 1` (nominal and samples 1 and 2, core extracted), alternating
+commit 85f72e2 with commit 5272610, which starts every operating point from gmin stepping and shares
+the points with equal conditions (see `bench-accuracy-convergence.md`). The other sessions on the
+machine kept a load of about 1. Times are wall time from the bench's first deck to its last figure:
+
+| Corner | 85f72e2, three runs | 5272610, three runs | Mean before | Mean after |
+|---|---|---|---|---|
+| tt | 86, 83, 87 s | 67, 55, 70 s | 85 s | 64 s |
+| ss_cold | 63, 76, 59 s | 64, 57, 48 s | 66 s | 56 s |
+| ff_hot | 56, 71, 59 s | 47, 46, 58 s | 62 s | 50 s |
+
+A run is about a fifth shorter, 57 s against 71 s on average, and still above the plan's 40 s. Each
+of its roughly 20 operating points needs about 300 iterations of gmin stepping, and no start from a
+neighbouring point converged. On the same machine earlier in the day, with the load near 0.7, the
+nominal tt run of 85f72e2 took 45 s, so the host's own speed moves these times by up to a factor of 2.

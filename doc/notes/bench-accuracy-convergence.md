@@ -1,0 +1,53 @@
+# Benches: operating points start from gmin stepping
+
+The point decks of `benches/run.py` (the accuracy, tc and model benches' transistor runs) solve each
+operating point with ngspice's dynamic gmin stepping straight away. Plain Newton from the nodesets
+is skipped, because on this circuit it either fails or stops short of the solution.
+
+## Cause
+
+Newton converges slowly on the macro from any start but the exact solution, so the convergence test
+on successive iterates can pass while the iterates are still moving. In the accuracy bench's
+conditions deck, 20 of the 22 points spent their 100 plain iterations, failed and went on to gmin
+stepping, which took about 450 iterations more. The other two converged by Newton alone and were
+wrong. These are the figures that changed when every point went through gmin stepping (signoff sim at
+tt, ss_cold and ff_hot, nominal and samples 1 and 2, core extracted, commit 85f72e2 against 5272610):
+
+| Run | Figure | Plain Newton where it converged | Gmin stepping at every point |
+|---|---|---|---|
+| accuracy, ff_hot | err_corner_pct | 0.4820 | 0.5804 |
+| accuracy, ff_hot sample 1 | err_corner_pct | 0.2295 | 0.3287 |
+| accuracy, ff_hot sample 2 | err_corner_pct | 0.2215 | 0.3159 |
+| tc, tt | box_ppm | 41.09 | 42.51 |
+
+At ff_hot the four points at 85 °C and 1.98 V, the grid's two and the corner's two, converged by
+Newton and read about 0.1 % high. err_max_pct kept its value because its worst point is at −40 °C.
+In the tc sweep the points at 75 and 85 °C converged by Newton, 0.003 % and 0.04 % high. Every other figure of those nine
+accuracy runs is unchanged to the last printed digit. Gmin stepping agrees within 1e-9 with a run at
+reltol 1e-6, while plain Newton at reltol 1e-6 still stopped 6e-7 short.
+
+A better start does not help. These were tried in hand decks on the tt circuit and dropped:
+
+- A `dc` sweep, which starts each point from the one before, failed its Newton step at almost every
+  point and fell back to gmin stepping, even for a 1 mV step of one output.
+- Nodesets on every node, taken from the solved reading point, let Newton converge in 7 iterations at
+  that point only. At −40 °C or 1.62 V it failed again.
+- Device bypass (`option bypass=1`) halves the load time, but it moves the currents by up to 3e-7, and
+  with a tighter reltol one sample converged to a state with the start-up engaged.
+
+## Fix
+
+The point decks begin with `optran 0 1 1 0 1e-6 0`, which skips plain Newton, keeps gmin and source
+stepping and deselects the transient operating point, whose settled state is no DC solution. They
+also set `option gminfactor=2`, which took fewer iterations than the default 10 in all nine runs
+above, by about a tenth in total. Points with equal temperature, supply, code and output voltage share
+one operating point, so the corner points at a locked corner and the match point at code 32 cost
+nothing.
+
+A failed operating point leaves the previous point's vectors in place, and the deck used to print
+that point's currents under the failed label. The point decks now set `strict_errorhandling`, so
+ngspice stops at the first failed point and the bench names it and fails. When dynamic gmin stepping
+fails and a slower method rescues a point, the bench prints how many points needed it.
+
+Each accuracy run still solves about 20 operating points of about 300 iterations each, so the run is
+about a fifth shorter, not the half that the plan asks for (see `ci-time.md`).
