@@ -63,6 +63,24 @@ which ended in SIGNOFF PASS:
 | Planted layout fault (one Q7 emitter left off e7) | caught | caught by LVS |
 | Area, wiring capacitance | | 5,664 µm², 407 fF |
 
+The power-down rows have not been through a whole `signoff run` yet. Their figures below come from
+`signoff sim signoff/megref.toml BENCH --corner CORNER` runs outside CI with the core extracted, at
+each corner and at −40, 27 and 85 °C: the sources of commit f5c8811 for tt and ss_cold, and of
+commit b625300 (the start-up's bias switch made lvt) for ff_hot.
+
+| Row | Limit | Result | Worst case |
+|---|---|---|---|
+| Supply current in power-down, codes 0 and 63 (pd_current) | ≤ 1 µA | 0.023 µA | ff_hot, 85 °C |
+| The same at tt and 27 °C (pd_current_typical) | ≤ 0.1 µA | 0.0015 µA | tt |
+| Output current in power-down at 0.4 V and vdd − 0.4 V (pd_output) | ≤ 0.1 µA | 83 pA | ff_hot, 85 °C |
+| Supply current at the operating point in power-down (pd_dc_current) | ≤ 1 µA | 0.022 µA | ff_hot, 85 °C |
+| pd rising to every output below 0.1 µA (pd_entry) | ≤ 5 µs | 0.35 µs | ss_cold, 85 °C |
+| pd falling to every output within 1 % (wake) | ≤ 20 µs | 5.6 µs | ss_cold, 85 °C (f5c8811) |
+| Settled output after wake-up against the operating point (wake_state) | ≤ 1 % | 0.006 % | ss_cold, 85 °C |
+| Off vgp pull-up's leakage in operation (pd_hold_leak) | ≤ 1 nA | 1.0 pA | ss_cold, 85 °C |
+| 200 ns and 2 µs pd pulses, pd held through the ramp, t99 (pd_modes_t99) | ≤ 20 µs | 5.8 µs | ss_cold |
+
+
 ### Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project. Its first lines say that
@@ -73,6 +91,7 @@ it is a deliberate test bug.
 | `q7_unit_as_dummy` | one Q7 unit wired as a second dummy in both the schematic and the drawing, so the array is 1:6 and LVS still matches | model | 5.24 % at ff_hot (at most 2 %) |
 | `source_unit_pasted` | the sixth unit of source 1 pasted with the drain net of source 0 | func_typical | 16.6 % at tt (at most 5 %) |
 | `trim_reversed` | the decoder asserts sel[63 − trim] | logic_bench | 1,983 failures |
+| `idle_hold_on_a` | the start-up's idle hold drawn on node a instead of idle | pd_dc_current | not yet in a sign-off run; 9.6 to 53 µA at tt with `signoff sim` (at most 1 µA) |
 | `q7_emitter_open` (core's configuration) | one Q7 emitter left off e7 in the drawing only | LVS | mismatch |
 
 The patches are in `tests/cases/faults/`.

@@ -34,3 +34,9 @@ A run is about a fifth shorter, 57 s against 71 s on average, and still above th
 of its roughly 20 operating points needs about 300 iterations of gmin stepping, and no start from a
 neighbouring point converged. On the same machine earlier in the day, with the load near 0.7, the
 nominal tt run of 85f72e2 took 45 s, so the host's own speed moves these times by up to a factor of 2.
+
+With the power-down pin, its three benches (pd, pd_leak, pd_modes), their rows and the planted fault
+`idle_hold_on_a`, no whole `.ci/run` and no whole `signoff run signoff/megref.toml` had been made on
+commit ae3e81f or later when this was written, so no wall time is recorded for them yet. One nominal
+run of the accuracy and tc benches at tt on that commit took 77 s for both, two at a time.
+`signoff run signoff/megref_core.toml` passed on it in 43 s.
