@@ -142,6 +142,11 @@ The table gives the largest current of any output during the start from the 10 �
 (startup bench) and after pd falls (pd bench), over codes 0 and 63. Size the mirror that megref
 feeds, and anything that its current sets, for these peaks.
 
+The power-down rows, this table and the wake-up plot are not filled in yet, because no sign-off run
+has been made since the power-down pin was added. `signoff sim` runs of the startup and pd benches
+with the core extracted (commit cf7d930) gave peaks of 22 to 51 µA during start-up and 24 to 88 µA
+during wake-up, the highest at ff_hot and −40 °C.
+
 <!-- BEGIN peaks: written by tools/plot_datasheet.py; edit the script, not this block -->
 <!-- END peaks -->
 
