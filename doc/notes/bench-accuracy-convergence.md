@@ -8,10 +8,12 @@ is skipped, because on this circuit it either fails or stops short of the soluti
 
 Newton converges slowly on the macro from any start but the exact solution, so the convergence test
 on successive iterates can pass while the iterates are still moving. In the accuracy bench's
-conditions deck, 20 of the 22 points spent their 100 plain iterations, failed and went on to gmin
-stepping, which took about 450 iterations more. The other two converged by Newton alone and were
-wrong. These are the figures that changed when every point went through gmin stepping (signoff sim at
-tt, ss_cold and ff_hot, nominal and samples 1 and 2, core extracted, commit 85f72e2 against 5272610):
+conditions deck at tt, 20 of the 22 points spent their 100 plain iterations, failed and went on to
+gmin stepping, which took about 450 iterations more. The two others, at 85 °C and 1.8 V, converged
+by Newton alone and read 0.04 % high, which no figure at tt picks up. These are the figures that
+changed when every point went through gmin stepping (signoff sim, core extracted, commit 85f72e2
+against 5272610; the accuracy bench at tt, ss_cold and ff_hot, nominal and samples 1 and 2, and the
+tc and model benches at tt):
 
 | Run | Figure | Plain Newton where it converged | Gmin stepping at every point |
 |---|---|---|---|
@@ -19,12 +21,14 @@ tt, ss_cold and ff_hot, nominal and samples 1 and 2, core extracted, commit 85f7
 | accuracy, ff_hot sample 1 | err_corner_pct | 0.2295 | 0.3287 |
 | accuracy, ff_hot sample 2 | err_corner_pct | 0.2215 | 0.3159 |
 | tc, tt | box_ppm | 41.09 | 42.51 |
+| model, tt | quiescent_err_pct | 0.2218 | 0.1817 |
 
 At ff_hot the four points at 85 °C and 1.98 V, the grid's two and the corner's two, converged by
 Newton and read about 0.1 % high. err_max_pct kept its value because its worst point is at −40 °C.
-In the tc sweep the points at 75 and 85 °C converged by Newton, 0.003 % and 0.04 % high. Every other figure of those nine
-accuracy runs is unchanged to the last printed digit. Gmin stepping agrees within 1e-9 with a run at
-reltol 1e-6, while plain Newton at reltol 1e-6 still stopped 6e-7 short.
+In the tc sweep the points at 75 and 85 °C converged by Newton, 0.003 % and 0.04 % high. Every
+other figure of those nine accuracy runs, and of the model bench, is unchanged to the last printed
+digit. Gmin stepping agrees within 1e-9 with a run at reltol 1e-6, while plain Newton at reltol 1e-6
+still stopped 6e-7 short.
 
 A better start does not help. These were tried in hand decks on the tt circuit and dropped:
 
