@@ -49,9 +49,9 @@ one operating point, so the corner points at a locked corner and the match point
 nothing.
 
 A failed operating point leaves the previous point's vectors in place, and the deck used to print
-that point's currents under the failed label. The point decks now set `strict_errorhandling`, so
+the previous point's currents under the failed label. The point decks now set `strict_errorhandling`, so
 ngspice stops at the first failed point and the bench names it and fails. When dynamic gmin stepping
 fails and a slower method rescues a point, the bench prints how many points needed it.
 
 Each accuracy run still solves about 20 operating points of about 300 iterations each, so the run is
-about a fifth shorter, not the half that the plan asks for (see `ci-time.md`).
+about a fifth shorter and still above the 40 s that the plan asks for (see `ci-time.md`).
