@@ -214,11 +214,14 @@ plan, the earlier findings and the circuit as it stood, before the holds were bu
        turn on xdf against the compare hold (``doc/notes/startup-idle-hold.md``).
      - pd bench, rows ``pd_current`` and ``pd_current_typical``, a transient read 15 to 20 µs after
        entry that prints compare and engage; pd_leak bench, row ``pd_dc_current``, the operating point
-       in power-down; planted fault ``idle_hold_on_a``.
+       in power-down; planted fault ``idle_hold_on_a``. In the sign-off run on commit f9e66dd (core
+       extracted) the worst power-down current was 0.023 µA (ff_hot, 85 °C), 0.0015 µA at tt, and
+       the fault gave 85.6 µA.
    * - PD2
      - pd rising: with only the branches cut, ref (1,280 µm² of nMOS gate) and pg (4,320 µm² of pMOS
        gate) empty through their own diodes as 1/t, and the outputs take 6 to 13 µs to fall below
        0.1 µA.
      - blocks the entry time
      - ref is clamped to vss by an nMOS on pd and pg to vdd by a pMOS on pdb, in the distribution.
-     - pd bench, row ``pd_entry`` at every corner and at −40, 27 and 85 °C.
+     - pd bench, row ``pd_entry`` at every corner and at −40, 27 and 85 °C; 0.35 µs at worst
+       (ss_cold, 85 °C) in the sign-off run on commit f9e66dd (core extracted).
