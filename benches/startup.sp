@@ -46,6 +46,9 @@ let error = 0
 let top = 0
 let pulldown = vector(2)
 let output_peak = vector(2)
+let peak_ratio = vector(2)
+let settled = 0
+let ratio = 0
 let current = 0
 let stop = 0
 let window = 0
@@ -65,6 +68,10 @@ while run lt 2
   tran 20n 40u
   let stop = vecmax(time)
   let window = stop - 2u
+  let end0 = 0
+  let end1 = 0
+  let end2 = 0
+  let end3 = 0
   meas tran end0 avg i(vm_src0) from=$&window to=$&stop
   meas tran end1 avg i(vm_src1) from=$&window to=$&stop
   meas tran end2 avg i(vm_snk0) from=$&window to=$&stop
@@ -92,6 +99,41 @@ while run lt 2
     let top = current
   end
   let output_peak[run] = top
+
+  * each output's peak against its own final value
+  * A final value below 1 pA is taken as 1 pA, so that a core that never started reads as a huge ratio.
+  let worst = 0
+  let settled = abs(final[0])
+  if settled lt 1p
+    let settled = 1p
+  end
+  let ratio = vecmax(abs(i(vm_src0))) / settled
+  let worst = ratio
+  let settled = abs(final[1])
+  if settled lt 1p
+    let settled = 1p
+  end
+  let ratio = vecmax(abs(i(vm_src1))) / settled
+  if ratio gt worst
+    let worst = ratio
+  end
+  let settled = abs(final[2])
+  if settled lt 1p
+    let settled = 1p
+  end
+  let ratio = vecmax(abs(i(vm_snk0))) / settled
+  if ratio gt worst
+    let worst = ratio
+  end
+  let settled = abs(final[3])
+  if settled lt 1p
+    let settled = 1p
+  end
+  let ratio = vecmax(abs(i(vm_snk1))) / settled
+  if ratio gt worst
+    let worst = ratio
+  end
+  let peak_ratio[run] = worst
 
   * supply and outputs for the datasheet
   set wr_singlescale
@@ -132,7 +174,8 @@ while run lt 2
   end
   let state_err[run] = worst
   let current = peak[run]
-  echo "code run $&run: t99 $&late s, final against operating point $&worst %, peak supply $&current A, peak output $&top A"
+  let ratio = peak_ratio[run]
+  echo "code run $&run: t99 $&late s, final against operating point $&worst %, peak supply $&current A, peak output $&top A, $&ratio times its final value"
   let run = run + 1
 end
 
@@ -141,10 +184,12 @@ let state_err_pct = vecmax(state_err)
 let peak_ua = 1e6 * vecmax(peak)
 let pulldown_ua = 1e6 * vecmax(pulldown)
 let output_peak_ua = 1e6 * vecmax(output_peak)
+let worst_ratio = vecmax(peak_ratio)
 echo "t99_us = $&t99_us"
 echo "state_err_pct = $&state_err_pct"
 echo "peak_supply_ua = $&peak_ua"
 echo "startup_peak_ua = $&pulldown_ua"
 echo "output_peak_ua = $&output_peak_ua"
+echo "peak_ratio = $&worst_ratio"
 .endc
 .end

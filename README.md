@@ -119,8 +119,27 @@ branch A, so a pd pulse of any length ends in a working core. The idle hold is n
 table. Without it the supply current in power-down grows to tens of µA as idle charges (see
 `doc/notes/startup-idle-hold.md`).
 
-The pd bench runs from the working point, raises pd for 20 µs and lowers it again, at codes 0 and
-63. The pd_leak bench takes the operating points in power-down with every output at 0.4 V and at
+The pd bench runs two transients at codes 0 and 63. The first starts from the working point, raises
+pd for 20 µs and lowers it again. The second starts from the operating point in power-down, the state
+that a long power-down reaches, and lowers pd after 1 µs. That start is checked from its waveforms
+(pd high, engage below 0.1 V, vgp within 0.1 V of vdd and every output below 0.1 µA until pd falls),
+because a failed operating point can turn into a transient search without an error. Each settled
+value is the mean of the last 2 µs, which end 26 µs and 30 µs after pd falls. The wake-up figures
+are:
+
+| Figure | Meaning |
+|---|---|
+| `wake_us`, `wake_state_pct` | wake-up time and settled error against the working point, worst of both starts |
+| `wake_peak_ua` | largest output current after pd falls, first transient |
+| `pulse_peak_ratio` | largest output current after pd falls over that output's settled value, first transient |
+| `op_wake_us`, `op_state_pct`, `op_peak_ua`, `op_peak_ratio` | the same for the start from the operating point in power-down |
+| `wake_peak_ratio` | the larger of `pulse_peak_ratio` and `op_peak_ratio` |
+| `op_state_ok` | 1 when the second transient started in power-down, else 0 |
+
+The startup bench prints `peak_ratio` the same way, the largest output current from the start of the
+supply ramp over that output's final value.
+
+The pd_leak bench takes the operating points in power-down with every output at 0.4 V and at
 vdd − 0.4 V, and the off vgp pull-up's leakage in operation. The pd_modes bench gives a 200 ns and a
 2 µs pd pulse and holds pd high through the supply ramp until 20 µs, at code 0. `make pd-toggle`
 toggles pd at 10 kHz for five cycles at ss_cold and −40 °C, outside CI (`doc/notes/review-runs.md`).
