@@ -148,58 +148,152 @@ def test_current_axis_shows_the_peak():
     assert plot_datasheet.current_top(60.0) == 65.0
 
 
+STARTUP_FIGURES = ("output_peak_ua", "peak_ratio")
+WAKE_FIGURES = ("wake_peak_ua", "pulse_peak_ratio", "op_peak_ua", "op_peak_ratio")
+
+
 def peak_run(folder, key, startup, wake):
-    """A run holding the startup and pd benches with the given peaks, as {point: µA}."""
-    points = {("startup", point): {"output_peak_ua": value} for point, value in startup.items()}
-    points |= {("pd", point): {"wake_peak_ua": value} for point, value in wake.items()}
+    """A run holding the startup and pd benches, with each point's peaks in the order of the peak table."""
+    points = {("startup", point): dict(zip(STARTUP_FIGURES, values)) for point, values in startup.items()}
+    points |= {("pd", point): dict(zip(WAKE_FIGURES, values)) for point, values in wake.items()}
     return make_run(folder, key, points)
 
 
 def test_peak_table_known_answer(tmp_path):
-    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4, "tt_temp_-40": 50.8, "ss_cold_temp_-40": 61.5},
-                   {"tt_temp_27": 49.4, "tt_temp_-40": 57.0, "ss_cold_temp_-40": 70.2})
+    run = peak_run(tmp_path, "A",
+                   {"tt_temp_27": (28.4, 2.84), "tt_temp_-40": (50.8, 5.02), "ss_cold_temp_-40": (61.5, 6.3)},
+                   {"tt_temp_27": (49.4, 4.95, 33.1, 3.3), "tt_temp_-40": (57.0, 5.6, 38.2, 3.71),
+                    "ss_cold_temp_-40": (70.2, 7.1, 44.4, 4.52)})
     lines, used = plot_datasheet.peak_table([run], CORNERS)
-    assert lines[2:] == ["| tt | −40 | 50.8 | 57 | extracted core | A |",
-                         "| tt | 27 | 28.4 | 49.4 | extracted core | A |",
-                         "| ss_cold | −40 | 61.5 | 70.2 | extracted core | A |"]
+    assert lines[0] == ("| Corner | Temperature (°C) | Start-up (µA) | Start-up ratio | "
+                        "Wake after 20 µs in power-down (µA) | Ratio | "
+                        "Wake from the power-down operating point (µA) | Ratio | Source | Run |")
+    assert lines[1] == "|---|---|---|---|---|---|---|---|---|---|"
+    assert lines[2:] == ["| tt | −40 | 50.8 | 5.02 | 57 | 5.6 | 38.2 | 3.71 | extracted core | A |",
+                         "| tt | 27 | 28.4 | 2.84 | 49.4 | 4.95 | 33.1 | 3.3 | extracted core | A |",
+                         "| ss_cold | −40 | 61.5 | 6.3 | 70.2 | 7.1 | 44.4 | 4.52 | extracted core | A |"]
     assert used == [run]
 
 
 @pytest.mark.parametrize("plain, named", [(49.4, 51.2), (51.2, 49.4)])
 def test_peak_takes_the_largest_of_one_point(tmp_path, plain, named):
     # tt and tt_temp_27 are the same point, run by two rows
-    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4}, {"tt": plain, "tt_temp_27": named})
-    peaks = plot_datasheet.peak_points([run], "pd", "wake_peak_ua", CORNERS)
-    assert peaks == {("tt", 27.0): (51.2, run)}
+    run = peak_run(tmp_path, "A", {"tt_temp_27": (28.4, 2.84)},
+                   {"tt": (plain, 5.0, 2 * plain, 4.0), "tt_temp_27": (named, 5.0, 2 * named, 4.0)})
+    assert plot_datasheet.peak_points([run], "pd", "wake_peak_ua", CORNERS) == {("tt", 27.0): (51.2, run)}
+    assert plot_datasheet.peak_points([run], "pd", "op_peak_ua", CORNERS) == {("tt", 27.0): (102.4, run)}
+
+
+@pytest.mark.parametrize("plain, named", [(3.9, 4.4), (4.4, 3.9)])
+def test_peak_ratio_takes_the_largest_of_one_point(tmp_path, plain, named):
+    run = peak_run(tmp_path, "A", {"tt": (28.4, plain), "tt_temp_27": (28.4, named)},
+                   {"tt_temp_27": (49.4, 4.95, 33.1, 3.3)})
+    assert plot_datasheet.peak_points([run], "startup", "peak_ratio", CORNERS) == {("tt", 27.0): (4.4, run)}
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
 def test_peak_corner_comes_from_the_first_run_that_holds_it(tmp_path, order):
-    runs = {"A": peak_run(tmp_path / "a", "A", {"tt_temp_27": 28.4}, {"tt_temp_27": 49.4}),
-            "B": peak_run(tmp_path / "b", "B", {"tt_temp_27": 30.1, "ss_cold_temp_-40": 61.5},
-                          {"tt_temp_27": 52.0, "ss_cold_temp_-40": 70.2})}
+    runs = {"A": peak_run(tmp_path / "a", "A", {"tt_temp_27": (28.4, 2.84)}, {"tt_temp_27": (49.4, 4.95, 33.1, 3.3)}),
+            "B": peak_run(tmp_path / "b", "B", {"tt_temp_27": (30.1, 3.0), "ss_cold_temp_-40": (61.5, 6.3)},
+                          {"tt_temp_27": (52.0, 5.2, 35.0, 3.5), "ss_cold_temp_-40": (70.2, 7.1, 44.4, 4.52)})}
     lines, used = plot_datasheet.peak_table([runs[key] for key in order], CORNERS)
-    first = {"A": "| tt | 27 | 28.4 | 49.4 | extracted core | A |", "B": "| tt | 27 | 30.1 | 52 | extracted core | B |"}
-    assert lines[2:] == [first[order[0]], "| ss_cold | −40 | 61.5 | 70.2 | extracted core | B |"]
+    first = {"A": "| tt | 27 | 28.4 | 2.84 | 49.4 | 4.95 | 33.1 | 3.3 | extracted core | A |",
+             "B": "| tt | 27 | 30.1 | 3 | 52 | 5.2 | 35 | 3.5 | extracted core | B |"}
+    assert lines[2:] == [first[order[0]], "| ss_cold | −40 | 61.5 | 6.3 | 70.2 | 7.1 | 44.4 | 4.52 | extracted core | B |"]
     assert [run.key for run in used] == (["A", "B"] if order[0] == "A" else ["B"])
 
 
 def test_peak_without_its_pair_fails(tmp_path):
-    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4, "tt_temp_85": 22.5}, {"tt_temp_27": 49.4})
+    run = peak_run(tmp_path, "A", {"tt_temp_27": (28.4, 2.84), "tt_temp_85": (22.5, 2.2)},
+                   {"tt_temp_27": (49.4, 4.95, 33.1, 3.3)})
     with pytest.raises(plot_datasheet.DataError, match="tt at 85"):
         plot_datasheet.peak_table([run], CORNERS)
 
 
 def test_peak_with_a_garbled_log_fails(tmp_path):
-    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4}, {"tt_temp_27": "9.9e+99.1"})
-    with pytest.raises(plot_datasheet.DataError, match="not a number"):
+    run = peak_run(tmp_path, "A", {"tt_temp_27": (28.4, 2.84)}, {"tt_temp_27": (49.4, 4.95, "9.9e+99.1", 3.3)})
+    with pytest.raises(plot_datasheet.DataError, match="op_peak_ua is '9.9e\\+99.1', not a number"):
+        plot_datasheet.peak_table([run], CORNERS)
+
+
+@pytest.mark.parametrize("figure", WAKE_FIGURES)
+def test_peak_from_a_run_without_a_new_figure_fails(tmp_path, figure):
+    # a pd bench from before the wake from the operating point prints wake_peak_ua alone
+    values = {name: value for name, value in zip(WAKE_FIGURES, (49.4, 4.95, 33.1, 3.3)) if name != figure}
+    run = make_run(tmp_path, "A", {("startup", "tt_temp_27"): {"output_peak_ua": 28.4, "peak_ratio": 2.84},
+                                   ("pd", "tt_temp_27"): values})
+    with pytest.raises(plot_datasheet.DataError, match=f"prints {figure} 0 times"):
         plot_datasheet.peak_table([run], CORNERS)
 
 
 def test_peak_without_the_bench_fails(tmp_path):
-    run = peak_run(tmp_path, "A", {"tt_temp_27": 28.4}, {})
+    run = peak_run(tmp_path, "A", {"tt_temp_27": (28.4, 2.84)}, {})
     with pytest.raises(plot_datasheet.DataError, match="bench pd"):
         plot_datasheet.peak_table([run], CORNERS)
+
+
+WAKE_HEADER = " time v(pd) i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1)\n"
+
+
+def wake_file(folder, name, end_us=25.0, peak=(3.2e-05, 1)):
+    """pd falls from 1.8 V to 0 between 1.0 and 1.2 µs; the outputs ramp to a peak at 3 µs and settle at 10 µA."""
+    lines = [WAKE_HEADER]
+    for time_us in [0.0, 1.0, 1.2, 2.0, 3.0, 4.0, 10.0, end_us]:
+        pd = 1.8 if time_us <= 1.0 else 0.0
+        currents = [0.0 if time_us <= 1.2 else 1e-05] * 4
+        if time_us == 3.0:
+            currents[peak[1]] = peak[0]
+        signs = [1, 1, -1, -1]
+        lines.append(f" {time_us * 1e-6:.6e} {pd} " + " ".join(f"{sign * value:.6e}" for sign, value
+                                                               in zip(signs, currents)) + "\n")
+    return write(folder, name, "".join(lines))
+
+
+def test_wake_trace_known_answer(tmp_path):
+    time, pd, currents = plot_datasheet.wake_trace(wake_file(tmp_path, "wake_op_code0.dat", peak=(3.2e-05, 2)))
+    assert time[0] == pytest.approx(-1.1) and time[4] == pytest.approx(1.9) and time[-1] == pytest.approx(23.9)
+    assert pd[0] == 1.8
+    assert currents["isnk0"][4] == pytest.approx(32.0)
+    assert currents["isrc0"][4] == pytest.approx(10.0)
+    assert plot_datasheet.window_peak(time, currents) == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize("outside", [-2.5, 22.5])
+def test_wake_peak_is_read_inside_the_plot_window(outside):
+    time = [outside, 0.0, 5.0]
+    currents = {"isrc0": [80.0, 10.0, 31.0], "isnk1": [0.0, 12.0, 10.0]}
+    assert plot_datasheet.window_peak(time, currents) == 31.0
+
+
+def test_wake_trace_shorter_than_the_limit_fails(tmp_path):
+    with pytest.raises(plot_datasheet.DataError, match="short of the 20 µs limit"):
+        plot_datasheet.wake_trace(wake_file(tmp_path, "wake_op_code63.dat", end_us=20.0))
+
+
+def test_wake_trace_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(plot_datasheet.DataError, match="missing"):
+        plot_datasheet.wake_trace(tmp_path / "wake_op_code0.dat")
+    path = wake_file(tmp_path, "swapped.dat")
+    path.write_text(path.read_text().replace("i(vm_src0) i(vm_src1)", "i(vm_src1) i(vm_src0)"))
+    with pytest.raises(plot_datasheet.DataError, match="expected"):
+        plot_datasheet.wake_trace(path)
+
+
+RATIO_ROW = {"name": "startup_peak", "figure": "startup.peak_ratio", "max": 3,
+             "at": {"temp": [-40, 27, 85]}, "about": "largest output against its settled value"}
+
+
+def test_ratio_row_prints_as_a_ratio(tmp_path):
+    values = ("row,where,value,unit,netlist\nstartup_peak,tt temp=-40,2.91,,schematic\n"
+              "startup_peak,tt temp=27,2.5,,schematic\nstartup_peak,ss_cold temp=-40,2.06,,schematic\n")
+    run = make_run(tmp_path, "A", {("startup", "tt_temp_27"): {}}, values)
+    lines = plot_datasheet.table([run], [RATIO_ROW, {**RATIO_ROW, "name": "wake_peak", "figure": "pd.wake_peak_ratio"}])
+    assert lines[2] == ("| Largest output during start-up from a 10 µs supply ramp, against its settled value, codes 0 "
+                        "and 63 (startup_peak) | ≤ 3 | 2.06 | 2.5 | 2.91 | ratio | extracted core | A |")
+    assert lines[3].startswith("| Largest output during wake-up, after 20 µs of power-down and from the operating point")
+    assert lines[3].endswith("(wake_peak) | ≤ 3 | not measured in these runs | | | ratio | | |")
+    assert plot_datasheet.unit_text({"figure": "startup.output_peak_ua", "unit": "uA"}) == "µA"
+    assert plot_datasheet.unit_text({"figure": "pd.released"}) == ""
 
 
 @pytest.mark.parametrize("order", [("A", "B"), ("B", "A")])
@@ -246,13 +340,14 @@ def blocks(*names):
 
 def test_datasheet_blocks_are_written(tmp_path):
     points = {"tt_temp_27": 28.4, "ss_cold_temp_-40": 61.5, "ff_hot_temp_85": 20.9}
-    run = peak_run(tmp_path / "run", "A", points, {point: value + 10 for point, value in points.items()})
+    run = peak_run(tmp_path / "run", "A", {point: (value, value / 10) for point, value in points.items()},
+                   {point: (value + 10, value / 5, value + 20, value / 4) for point, value in points.items()})
     sheet = write(tmp_path, "datasheet.md", "# Sheet\n\n" + blocks("characteristics", "figures", "peaks"))
     skips = [argument for plot in plot_datasheet.PLOTS for argument in ("--skip", plot)]
     assert plot_datasheet.main(["--run", str(run.spec.parent), "run A", "--datasheet", str(sheet),
                                 "--out", str(tmp_path / "png"), *skips]) == 0
     text = sheet.read_text()
-    assert "| ss_cold | −40 | 61.5 | 71.5 | extracted core | A |" in text
+    assert "| ss_cold | −40 | 61.5 | 6.15 | 71.5 | 12.3 | 81.5 | 15.38 | extracted core | A |" in text
     assert "| Wake-up, pd falling after 20 µs of power-down" in text
     assert "Figure 6 (wake-up, from the pd bench) was left out of this update." in text
     assert "\nold\n" not in text
@@ -260,7 +355,8 @@ def test_datasheet_blocks_are_written(tmp_path):
 
 def test_datasheet_without_the_peak_block_fails(tmp_path):
     points = {"tt_temp_27": 28.4, "ss_cold_temp_-40": 61.5, "ff_hot_temp_85": 20.9}
-    run = peak_run(tmp_path / "run", "A", points, points)
+    run = peak_run(tmp_path / "run", "A", {point: (value, 2.0) for point, value in points.items()},
+                   {point: (value, 2.0, value, 2.0) for point, value in points.items()})
     sheet = write(tmp_path, "datasheet.md", "# Sheet\n\n" + blocks("characteristics", "figures"))
     skips = [argument for plot in plot_datasheet.PLOTS for argument in ("--skip", plot)]
     assert plot_datasheet.main(["--run", str(run.spec.parent), "run A", "--datasheet", str(sheet),

@@ -57,10 +57,19 @@ CHARACTERISTICS = {
     "wake_state": "Settled output after wake-up against the working operating point",
     "pd_hold_leak": "Leakage of the off vgp pull-up in operation, code 32",
     "pd_modes_t99": "Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0",
+    "startup_peak": "Largest output during start-up from a 10 µs supply ramp, against its settled value, "
+                    "codes 0 and 63",
+    "wake_peak": "Largest output during wake-up, after 20 µs of power-down and from the operating point in "
+                 "power-down, against its settled value, codes 0 and 63",
 }
 
-# Largest output current during start-up and wake-up, as (bench, figure in its run.log)
-PEAKS = (("startup", "output_peak_ua"), ("pd", "wake_peak_ua"))
+# Columns of the peak table, as (bench, figure in its run.log, heading)
+PEAKS = (("startup", "output_peak_ua", "Start-up (µA)"),
+         ("startup", "peak_ratio", "Start-up ratio"),
+         ("pd", "wake_peak_ua", "Wake after 20 µs in power-down (µA)"),
+         ("pd", "pulse_peak_ratio", "Ratio"),
+         ("pd", "op_peak_ua", "Wake from the power-down operating point (µA)"),
+         ("pd", "op_peak_ratio", "Ratio"))
 
 # Benches that simulate no transistor netlist, and the model bench, name their own source.
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout", "model": "model against transistors"}
@@ -302,10 +311,10 @@ def pyplot():
     return plt
 
 
-def new_figure(rows=1):
+def new_figure(rows=1, height=HEIGHT_IN):
     plt = pyplot()
     plt.rcParams.update({"font.size": 9, "axes.grid": True, "grid.alpha": 0.3})
-    figure, axes = plt.subplots(rows, 1, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, sharex=rows > 1)
+    figure, axes = plt.subplots(rows, 1, figsize=(WIDTH_IN, height), dpi=DPI, sharex=rows > 1)
     return figure, axes
 
 
@@ -419,36 +428,57 @@ def current_top(peak):
     return max(20.0, 5 * math.ceil(1.05 * peak / 5))
 
 
+# Wake-up files of the pd bench, as (file name pattern, panel title)
+WAKES = (("wake_code{code}.dat", "After 20 µs in power-down"),
+         ("wake_op_code{code}.dat", "From the operating point in power-down"))
+WAKE_WINDOW_US = (-2.0, 22.0)
+
+
+def wake_trace(path):
+    """(µs from pd falling, v(pd), {output: µA}) of one wake-up file, which must run 20 µs past the fall."""
+    names = ["time", "v(pd)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
+    columns = read_columns(path, names)
+    fall = pd_fall(columns, path)
+    if columns["time"][-1] - fall < 20e-6:
+        raise DataError(f"{path} ends {1e6 * (columns['time'][-1] - fall):.3g} µs after pd falls, "
+                        "short of the 20 µs limit")
+    time = [1e6 * (value - fall) for value in columns["time"]]
+    currents = {name: [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]] for name in OUTPUTS}
+    return time, columns["v(pd)"], currents
+
+
+def window_peak(time, currents, window=WAKE_WINDOW_US):
+    """Largest current of any output within the plotted time window."""
+    return max(value for trace in currents.values() for moment, value in zip(time, trace)
+               if window[0] <= moment <= window[1])
+
+
 def plot_wake(runs, corners, out):
     used, folders = bench_runs(runs, "pd", corners)
-    figure, (pd_axes, current_axes) = new_figure(rows=2)
-    names = ["time", "v(pd)", *(f"i(vm_{name[1:]})" for name in OUTPUTS)]
+    figure, (pd_axes, *current_axes) = new_figure(rows=1 + len(WAKES), height=6.5)
     top = 0.0
     for corner, folder in folders.items():
         colour = CORNER_COLOURS.get(corner)
-        for code, style in ((0, "-"), (63, "--")):
-            path = folder / f"wake_code{code}.dat"
-            columns = read_columns(path, names)
-            fall = pd_fall(columns, path)
-            if columns["time"][-1] - fall < 20e-6:
-                raise DataError(f"{path} ends {1e6 * (columns['time'][-1] - fall):.3g} µs after pd falls, "
-                                "short of the 20 µs limit")
-            time = [1e6 * (value - fall) for value in columns["time"]]
-            if code == 0:
-                pd_axes.plot(time, columns["v(pd)"], color=colour, linewidth=1.0, label=corner_label(corners, corner))
-            for index, name in enumerate(OUTPUTS):
-                current = [1e6 * abs(value) for value in columns[f"i(vm_{name[1:]})"]]
-                top = max([top, *(value for moment, value in zip(time, current) if -2 <= moment <= 22)])
-                current_axes.plot(time, current, color=colour, linewidth=0.9, linestyle=style,
-                                  label=f"{corner}, code {code}" if index == 0 else None)
-    current_axes.axvline(20, color="#888888", linewidth=0.8)
+        for (pattern, _), axes, pd_style in zip(WAKES, current_axes, ("-", ":")):
+            for code, style in ((0, "-"), (63, "--")):
+                time, pd, currents = wake_trace(folder / pattern.format(code=code))
+                top = max(top, window_peak(time, currents))
+                if code == 0:
+                    pd_axes.plot(time, pd, color=colour, linewidth=1.0, linestyle=pd_style,
+                                 label=corner_label(corners, corner) if pd_style == "-" else None)
+                for index, trace in enumerate(currents.values()):
+                    axes.plot(time, trace, color=colour, linewidth=0.9, linestyle=style,
+                              label=f"{corner}, code {code}" if index == 0 else None)
     pd_axes.set_ylabel("pd (V)")
     pd_axes.legend(fontsize=8, loc="upper right")
-    current_axes.set_xlim(-2, 22)
-    current_axes.set_ylim(0, current_top(top))
-    current_axes.set_xlabel("Time from pd falling (µs)")
-    current_axes.set_ylabel("Outputs (µA)")
-    current_axes.legend(ncol=3, fontsize=7, loc="upper right")
+    for (_, title), axes in zip(WAKES, current_axes):
+        axes.axvline(20, color="#888888", linewidth=0.8)
+        axes.set_xlim(*WAKE_WINDOW_US)
+        axes.set_ylim(0, current_top(top))
+        axes.set_title(title, fontsize=9)
+        axes.set_ylabel("Outputs (µA)")
+    current_axes[0].legend(ncol=3, fontsize=7, loc="upper right")
+    current_axes[-1].set_xlabel("Time from pd falling (µs)")
     save(figure, out / "datasheet_wake.png")
     return used, sources_text(used, "pd")
 
@@ -491,8 +521,10 @@ CAPTIONS = {
     "loop": ("datasheet_loop.png", "Loop gain and phase", "Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, "
              "each corner at its own temperature. The line at −135° marks the specification's 45° phase margin",
              "loop"),
-    "wake": ("datasheet_wake.png", "Wake-up", "Wake-up after 20 µs in power-down at codes 0 (solid) and 63 (dashed), "
-             "every output, each corner at its own temperature. The line at 20 µs is the wake row's limit", "pd"),
+    "wake": ("datasheet_wake.png", "Wake-up", "Wake-up at codes 0 (solid) and 63 (dashed), every output, each "
+             "corner at its own temperature, after 20 µs in power-down (middle) and from the operating point in "
+             "power-down (bottom). pd is solid for the first and dotted for the second. The line at 20 µs is the "
+             "wake row's limit", "pd"),
 }
 PLOTTERS = {"temperature": plot_temperature, "trim": plot_trim, "compliance": plot_compliance,
             "startup": plot_startup, "loop": plot_loop, "wake": plot_wake}
@@ -561,11 +593,19 @@ def row_entries(runs, name):
     return entries, used
 
 
-def table(runs):
+def unit_text(row):
+    """A row's unit as printed; a figure that is a ratio and has no unit prints as one."""
+    unit = row.get("unit", "")
+    if not unit and row["figure"].endswith("_ratio"):
+        return "ratio"
+    return UNITS.get(unit, unit)
+
+
+def table(runs, rows=None):
     lines = ["| Characteristic | Limit | Min | Typ | Max | Unit | Source | Run |", "|---|---|---|---|---|---|---|---|"]
-    for row in spec_rows():
+    for row in spec_rows() if rows is None else rows:
         name = row["name"]
-        unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
+        unit = unit_text(row)
         entries, holders = row_entries(runs, name)
         description = CHARACTERISTICS.get(name, row.get("about", name))
         if not entries:
@@ -613,7 +653,7 @@ def peak_points(runs, bench, figure, corners):
 
 def peak_table(runs, corners):
     """Lines of the peak-current table and the runs that it uses."""
-    columns = [peak_points(runs, bench, figure, corners) for bench, figure in PEAKS]
+    columns = [peak_points(runs, bench, figure, corners) for bench, figure, _ in PEAKS]
     points = set(columns[0])
     if any(set(peaks) != points for peaks in columns):
         lacking = sorted(set.union(*map(set, columns)) - set.intersection(*map(set, columns)))
@@ -621,19 +661,19 @@ def peak_table(runs, corners):
                         + ", ".join(f"{corner} at {temp:g} °C" for corner, temp in lacking) + " would be blank")
     order = list(corners)
     used = []
-    lines = ["| Corner | Temperature (°C) | During start-up (µA) | During wake-up (µA) | Source | Run |",
-             "|---|---|---|---|---|---|"]
+    headings = ["Corner", "Temperature (°C)", *(heading for _, _, heading in PEAKS), "Source", "Run"]
+    lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
     for corner, temp in sorted(points, key=lambda key: (order.index(key[0]), key[1])):
         cells = [peaks[corner, temp] for peaks in columns]
-        source = " and ".join(sorted({bench_source(run, bench) for (bench, _), (_, run) in zip(PEAKS, cells)}))
+        source = " and ".join(sorted({bench_source(run, bench) for (bench, _, _), (_, run) in zip(PEAKS, cells)}))
         holders = []
         for _, run in cells:
             if run not in holders:
                 holders.append(run)
             if run not in used:
                 used.append(run)
-        lines.append(f"| {corner} | {number(temp)} | {number(cells[0][0])} | {number(cells[1][0])} | {source} | "
-                     f"{keys_text(holders)} |")
+        figures = " | ".join(number(value) for value, _ in cells)
+        lines.append(f"| {corner} | {number(temp)} | {figures} | {source} | {keys_text(holders)} |")
     return lines, [run for run in runs if run in used]
 
 

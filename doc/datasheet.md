@@ -138,14 +138,24 @@ Run B: signoff run signoff/megref_core.toml on commit bf1a275 (`build/signoff/me
 ### Peak output currents
 
 The outputs overshoot while the start-up pulls the core up, on a supply ramp and on every wake-up.
-The table gives the largest current of any output during the start from the 10 µs supply ramp
-(startup bench) and after pd falls (pd bench), over codes 0 and 63. Size the mirror that megref
-feeds, and anything that its current sets, for these peaks.
+The table gives the largest current of any output over codes 0 and 63 in three cases, each in µA
+and as a ratio to that output's settled value:
+
+| Case | Bench | Start |
+|---|---|---|
+| Start-up | startup | the 10 µs supply ramp |
+| Wake after 20 µs in power-down | pd | pd falling after 20 µs high, from the working point |
+| Wake from the power-down operating point | pd | pd falling with every node at its operating point in power-down, the state that a long power-down reaches |
+
+The largest current and the largest ratio can come from different outputs or codes. Size the mirror
+that megref feeds, and anything that its current sets, for the largest of the three peaks. Each
+figure in the table comes from the sign-off run named in its run column.
 
 The power-down rows, this table and the wake-up plot are not filled in yet, because no sign-off run
 has been made since the power-down pin was added. `signoff sim` runs of the startup and pd benches
 with the core extracted (commit cf7d930) gave peaks of 22 to 51 µA during start-up and 24 to 88 µA
-during wake-up, the highest at ff_hot and −40 °C.
+during the wake after 20 µs in power-down, the highest at ff_hot and −40 °C. The wake from the
+power-down operating point was not simulated in those runs.
 
 <!-- BEGIN peaks: written by tools/plot_datasheet.py; edit the script, not this block -->
 <!-- END peaks -->
@@ -202,7 +212,8 @@ After `signoff run` on both configurations (as `.ci/run` does), give the commit 
     make datasheet-plots COMMIT=abc1234
 
 The script reads `spec/values.csv` of each run folder, and the files that the trim, compliance,
-startup, pd, loop and model benches write into their own run folders. It stops with an error when a
+startup, pd, loop and model benches write into their own run folders. The peak table reads the
+figures that the startup and pd benches print in each run folder's `run.log`. It stops with an error when a
 file is missing or cannot be read. To plot from `signoff sim` runs instead, give each output folder
 and the words that name its run:
 
