@@ -73,7 +73,11 @@ In the model bench at ff_hot the transistor circuit read 10.0004 µA at 30 °C w
 
 ## Fix
 
-Run every operating point of the macro at reltol 1e-5. The `[spice]` options of
-`signoff/megref.toml` reach the plain decks and the header of the command benches, and the `.options`
-line in `circuit()` of `benches/run.py` covers the runs through `local_environment`. The model bench's
-block decks already run at 1e-5. The circuit is unchanged.
+The point decks of `benches/run.py`, which solve the operating points of the accuracy, tc and model
+benches' transistor runs, skip plain Newton and start every point from dynamic gmin stepping
+(`SOLVER`: `optran 0 1 1 0 1e-6 0` and `option gminfactor=2`). No point is then taken from a first
+Newton run that stopped short, and gmin stepping ends within 1e-9 of a run at reltol 1e-6 (see the
+note "Benches: operating points start from gmin stepping", section Cause). The reltol is not
+tightened for this. The `[spice]` table of `signoff/megref.toml` sets KLU alone, `circuit()` adds
+KLU and its nodesets, and only the model bench's block decks set reltol 1e-5. The plain decks keep
+ngspice's default tolerances. The circuit is unchanged.
