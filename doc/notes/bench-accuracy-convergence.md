@@ -55,3 +55,48 @@ fails and a slower method rescues a point, the bench prints how many points need
 
 Each accuracy run still solves about 20 operating points of about 300 iterations each, so the run is
 about a fifth shorter and still above the 40 s that the plan asks for (see `ci-time.md`).
+
+## Why Newton fails, and where the time goes
+
+A Newton run that fails from the nodesets at every point could point at a node that only gmin holds
+or a device at a model discontinuity, so the conditions deck and the reading deck of one
+`signoff sim signoff/megref.toml accuracy --corner tt --samples 0 -j 1` run on commit f9e66dd (core
+extracted) were rerun by hand in a scratch folder, with pieces changed one at a time. "Newton" below
+means `option itl1=500`, `option reltol=1e-5` and no `optran` line, so ngspice tries 500 plain
+iterations before it steps gmin. Each conditions deck has 22 points and 19 operating points, and two
+decks ran at a time.
+
+| Deck | Solver | Points solved by Newton | Time | isrc0 at −40 °C, 1.62 V, output at 0.4 V |
+|---|---|---|---|---|
+| as the bench writes it | gmin stepping | none tried | 33.9, 52.3 and 32.3 s | 9.95035 µA |
+| as the bench writes it | Newton | 0 of 19 | 95.2 s | 9.95035 µA |
+| pnp_05v5 without rb, re and rc, so no internal nodes | Newton | 2 of 19 | 81.8 s | 9.94930 µA |
+| decoder's selects driven by sources, sel32 following vdd | gmin stepping | none tried | 10.0 and 10.0 s | 9.95036 µA |
+
+On the reading point alone Newton also failed, and fell to gmin stepping, with the pnp's
+current-dependent base resistance made constant (irb = 0), without rb, re and rc, with the dummy pnp
+(every terminal on vss) removed, and with the decoder replaced by sources. No run at tt printed a
+singular-matrix warning. So no single node or device keeps Newton from converging. The macro's
+high-gain loops (the OTA around the core and the start-up's comparator) need the path that gmin
+stepping gives, and nothing found is a circuit flaw. The ff_hot run that warned at a Q7 emitter was
+not repeated here.
+
+The decoder is where the time goes. Its 103 standard cells hold 721 transistors, about as many as the
+rest of the macro, and with them in place the conditions deck took 7,785 iterations at 4.1 ms each
+against 6,137 at 1.6 ms without them (`rusage totiter` in the two runs of the table). The deck took
+about 70 to 80 % less time without it, with the same currents to 1e-6. Its outputs are static during
+the bench, but sources in its place would be a change to the simulated circuit, not to the solver.
+The specification asks for the whole circuit with whatever logic acts during the run, and for no
+ideal source in or between the analog blocks, and whether a static decoder may be left out under
+those rules was not settled here. The decoder stays as transistors and the bench is unchanged. A
+first try with the selects held at a fixed 1.8 V moved the points at 1.62 V by 0.18 %, because the
+trim switches' gates then saw more than vdd.
+
+Turning off gmin and source stepping as well (`option gminsteps=0`, `option srcsteps=0`) did not
+stop the run. ngspice fell silently to its transient operating point and printed 9.97635 µA at the
+reading point, 0.18 % below the 9.99474 µA of gmin stepping, as the kit notes warn.
+
+The bench itself, timed alone at tt with `signoff sim signoff/megref.toml accuracy --corner tt
+--samples 0 -j 1` on commit f9e66dd, took 55.9, 39.9, 49.4 and 56.1 s (see "CI wall time"), with
+the same figures each time (err_max_pct 0.7324, err_corner_pct 0.146, match_dev_pct 0.0214). The
+item `bench_time:accuracy` stays pending.

@@ -40,3 +40,20 @@ With the power-down pin, its three benches (pd, pd_leak, pd_modes), their rows a
 commit ae3e81f or later when this was written, so no wall time is recorded for them yet. One nominal
 run of the accuracy and tc benches at tt on that commit took 77 s for both, two at a time.
 `signoff run signoff/megref_core.toml` passed on it in 43 s.
+
+A fourth attempt on commit f9e66dd looked for what keeps Newton from converging and found that the
+decoder's standard cells take about 70 to 80 % of the conditions deck's time (see the note
+"Benches: operating points start from gmin stepping", section Why Newton fails, and where the time
+goes). Nothing was changed. The nominal run at tt, `signoff sim signoff/megref.toml accuracy
+--corner tt --samples 0 -j 1`, which leaves out the sample rows and runs the accuracy bench once for
+func_corners and accuracy_released, was timed alone four times, as the wall time of the whole command, while two other sessions
+and a sign-off run shared the machine:
+
+| Run | Load average at the start and end | Wall time |
+|---|---|---|
+| acc_base1 | 12.8 to 13.1 | 55.9 s |
+| acc_base2 | 1.9 to 2.5 | 39.9 s |
+| acc_base3 | 4.8 to 8.6 | 49.4 s |
+| acc_base4 | 8.6 to 11.3 | 56.1 s |
+
+Only the run on a nearly idle machine came under the plan's 40 s, by 0.1 s, so the row stays open.
