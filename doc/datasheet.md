@@ -147,9 +147,18 @@ Run B: signoff run signoff/megref_core.toml on commit f9e66dd (`build/signoff/me
 ### Peak output currents
 
 The outputs overshoot while the start-up pulls the core up, on a supply ramp and on every wake-up.
-The table gives the largest current of any output during the start from the 10 µs supply ramp
-(startup bench) and after pd falls (pd bench), over codes 0 and 63. Size the mirror that megref
-feeds, and anything that its current sets, for these peaks.
+The table gives the largest current of any output over codes 0 and 63 in three cases, each in µA
+and as a ratio to that output's settled value:
+
+| Case | Bench | Start |
+|---|---|---|
+| Start-up | startup | the 10 µs supply ramp |
+| Wake after 20 µs in power-down | pd | pd falling after 20 µs high, from the working point |
+| Wake from the power-down operating point | pd | pd falling with every node at its operating point in power-down, the state that a long power-down reaches |
+
+The largest current and the largest ratio can come from different outputs or codes. Size the mirror
+that megref feeds, and anything that its current sets, for the largest of the three peaks. Each
+figure in the table comes from the sign-off run named in its run column.
 
 Each peak lasts about a microsecond (Figures 4 and 6). The highest is during wake-up at ff_hot and
 −40 °C, where the outputs settle near 9 µA at code 0 and 16 µA at code 63.
@@ -226,7 +235,8 @@ After `signoff run` on both configurations (as `.ci/run` does), give the commit 
     make datasheet-plots COMMIT=abc1234
 
 The script reads `spec/values.csv` of each run folder, and the files that the trim, compliance,
-startup, pd, loop and model benches write into their own run folders. It stops with an error when a
+startup, pd, loop and model benches write into their own run folders. The peak table reads the
+figures that the startup and pd benches print in each run folder's `run.log`. It stops with an error when a
 file is missing or cannot be read. To plot from `signoff sim` runs instead, give each output folder
 and the words that name its run:
 
