@@ -36,7 +36,10 @@ neighbouring point converged. On the same machine earlier in the day, with the l
 nominal tt run of 85f72e2 took 45 s, so the host's own speed moves these times by up to a factor of 2.
 
 With the power-down pin, its three benches (pd, pd_leak, pd_modes), their rows and the planted fault
-`idle_hold_on_a`, no whole `.ci/run` and no whole `signoff run signoff/megref.toml` had been made on
-commit ae3e81f or later when this was written, so no wall time is recorded for them yet. One nominal
-run of the accuracy and tc benches at tt on that commit took 77 s for both, two at a time.
-`signoff run signoff/megref_core.toml` passed on it in 43 s.
+`idle_hold_on_a`, `.ci/run` on a clean clone of commit 3d42193 with an empty HOME took 1,746 s and
+passed. The macro's spec check took 1,515 s and its four faults 190 s, and the core's sign-off about
+35 s. Other simulations kept the machine's load near 10 on its 8 cores for most of that run, so the
+figure is high. The whole `signoff run signoff/megref.toml` on commit f9e66dd, whose sources equal
+those of 3d42193, took 20 min 47 s in the working checkout (spec check 1,074 s, faults 172 s) with
+the machine unloaded for its first ten minutes. One nominal run of the accuracy and tc benches at tt
+on commit ae3e81f took 77 s for both, two at a time.
