@@ -36,17 +36,20 @@ neighbouring point converged. On the same machine earlier in the day, with the l
 nominal tt run of 85f72e2 took 45 s, so the host's own speed moves these times by up to a factor of 2.
 
 With the power-down pin, its three benches (pd, pd_leak, pd_modes), their rows and the planted fault
-`idle_hold_on_a`, no whole `.ci/run` and no whole `signoff run signoff/megref.toml` had been made on
-commit ae3e81f or later when this was written, so no wall time is recorded for them yet. One nominal
-run of the accuracy and tc benches at tt on that commit took 77 s for both, two at a time.
-`signoff run signoff/megref_core.toml` passed on it in 43 s.
+`idle_hold_on_a`, `.ci/run` on a clean clone of commit 3d42193 with an empty HOME took 1,746 s and
+passed. The macro's spec check took 1,515 s and its four faults 190 s, and the core's sign-off about
+35 s. Other simulations kept the machine's load near 10 on its 8 cores for most of that run, so the
+figure is high. The whole `signoff run signoff/megref.toml` on commit f9e66dd, whose sources equal
+those of 3d42193, took 20 min 47 s in the working checkout (spec check 1,074 s, faults 172 s) with
+the machine unloaded for its first ten minutes. One nominal run of the accuracy and tc benches at tt
+on commit ae3e81f took 77 s for both, two at a time.
 
 A fourth attempt on commit f9e66dd looked for what keeps Newton from converging and found that the
 decoder's standard cells take about 70 to 80 % of the conditions deck's time (see the note
 "Benches: operating points start from gmin stepping", section Why Newton fails, and where the time
 goes). Nothing was changed. The nominal run at tt, `signoff sim signoff/megref.toml accuracy
 --corner tt --samples 0 -j 1`, which leaves out the sample rows and runs the accuracy bench once for
-func_corners and accuracy_released, was timed alone four times, as the wall time of the whole command, while two other sessions
+func_corners and accuracy_released, was timed alone four times, as the wall time of the whole command, while other simulations
 and a sign-off run shared the machine:
 
 | Run | Load average at the start and end | Wall time |
