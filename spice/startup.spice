@@ -33,14 +33,19 @@ xq3 vss vss su sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq4 vss vss su sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * compare su with node a
-* tail 0.12 uA, one bias unit
-xmt tail bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail 0.25 uA, two bias units, so that compare moves within tens of ns of the crossing
+xmt tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt pair in weak inversion, so the tail keeps 0.2 V with node a at 0.55 V; sigma 1.4 mV
-xm1 mirror a tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 vdd a tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 compare su tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt load leaves the pair over 0.5 V at 1.62 V and -40 C; sigma 1.9 mV, 1.4 mV at the input
-xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Load compare with half the tail from a fixed pMOS copy instead of a mirror of xm1. The mirror's
+* 64 um2 gate slewed on the tail current and held the pull-downs on for 0.5 us after release.
+* one bias unit into the pMOS diode
+xmr lref bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* large, since neither gate moves in a decision; sigma 1.9 mV each
+xm3 lref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 compare lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Hold the comparator engaged near zero current. Below about 0.4 V on node a the pair
 * has too little common mode to decide, so idle pulls compare low there.
@@ -57,20 +62,21 @@ xhi idle pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 p
 * while su stays high for ms, which is the comparator's zero-state answer.
 xhc compare pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Drive the pull-down gates. The sink carries current only while engaged, and once
-* released it holds engage at vss, so the pull-downs are fully off.
-* sources several uA with compare near the tail, off within 10 mV of vdd
+* drive the pull-down switches
 xm5 engage compare vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.25 uA, two bias units; discharges the pull-down gates in about 0.5 us
-xm6 engage bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7 engage bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 engage compare vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * hold engage at vss in power-down, so the pull-downs never fight the vgp pull-up
 xhe engage pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pull vgp and vbpc down
-* 4.7 uA at ss and 1.62 V against 0.9 uA of C dV/dt on vgp; standard Vth keeps the off leakage in pA
-xpg vgp engage vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpb vbpc engage vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Pull vgp and vbpc down through bias copies. Their current follows the 4.7 Mohm resistor rather
+* than a gate drive, so the charge taken from vgp after release stays small at ff and -40 C.
+* standard Vth keeps the off switch's leakage into vgp in pA
+xpg vgp engage pgs vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 12 bias units by w/l, 1.3 to 1.7 uA; a short gate keeps the bias line light, so it starts fast
+xpgs pgs bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpb vbpc engage pbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* four bias units by w/l
+xpbs pbs bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pull vgp to vdd in power-down, so the core mirror and every copy are off.
 * Standard Vth and l = 1 keep its leakage into vgp in pA at ff and 85 C; 20 uA on charges the
