@@ -33,19 +33,21 @@ xq3 vss vss su sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq4 vss vss su sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * compare su with node a
-* tail 0.25 uA, two bias units, so that compare moves within tens of ns of the crossing
+* tail 0.25 uA, two bias units
 xmt tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt pair in weak inversion, so the tail keeps 0.2 V with node a at 0.55 V; sigma 1.4 mV
-xm1 vdd a tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 mirror a tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 compare su tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt load leaves the pair over 0.5 V at 1.62 V and -40 C; sigma 1.9 mV, 1.4 mV at the input
+xm3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 compare mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Load compare with half the tail from a fixed pMOS copy instead of a mirror of xm1. The mirror's
-* 64 um2 gate slewed on the tail current and held the pull-downs on for 0.5 us after release.
-* one bias unit into the pMOS diode
-xmr lref bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* large, since neither gate moves in a decision; sigma 1.9 mV each
-xm3 lref lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 compare lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Keep the load conducting while xm1 is off, and take the same current from compare.
+* Without it the load's 64 um2 gate rose to vdd during engagement and slewed back on the
+* tail current, which held the pull-downs on for 0.5 us after release.
+* a quarter of a bias unit each, an eighth of the tail
+xka mirror bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkb compare bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=7 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Hold the comparator engaged near zero current. Below about 0.4 V on node a the pair
 * has too little common mode to decide, so idle pulls compare low there.
@@ -53,7 +55,7 @@ xm4 compare lref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=
 xdu idle pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * lvt, so node a at 0.55 V sinks far more than the pull-up at ff and 85 C
 xdd idle a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* outruns the 0.12 uA that the load can source into compare
+* outruns the 0.28 uA that the load can source into compare
 xdf compare idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * Hold idle low in power-down. Node a falls there, and idle would rise and turn xdf fully on
 * against the compare hold.
@@ -72,10 +74,11 @@ xhe engage pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 * than a gate drive, so the charge taken from vgp after release stays small at ff and -40 C.
 * standard Vth keeps the off switch's leakage into vgp in pA
 xpg vgp engage pgs vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 12 bias units by w/l, 1.3 to 1.7 uA; a short gate keeps the bias line light, so it starts fast
-xpgs pgs bias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 24 bias units by w/l, 1.6 uA at ss and 2.5 uA at ff at -40 C. A short gate keeps the bias
+* line light, so that it starts fast.
+xpgs pgs bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xpb vbpc engage pbs vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* four bias units by w/l
+* four bias units by w/l, 0.36 uA at ff and -40 C
 xpbs pbs bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Pull vgp to vdd in power-down, so the core mirror and every copy are off.
