@@ -225,3 +225,77 @@ plan, the earlier findings and the circuit as it stood, before the holds were bu
      - ref is clamped to vss by an nMOS on pd and pg to vdd by a pMOS on pdb, in the distribution.
      - pd bench, row ``pd_entry`` at every corner and at −40, 27 and 85 °C; 0.35 µs at worst
        (ss_cold, 85 °C) in the sign-off run on commit f9e66dd (core extracted).
+
+Review of the power-down as built
+---------------------------------
+
+The power-down mode was read as built and run at tt, ss_cold and ff_hot, including a wake-up from
+the operating point in power-down, which the benches did not start from at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Every wake-up and every start from the supply ramp, every corner: the outputs peaked at 3.3 to
+       11 times their settled value for 0.7 to 0.9 µs (95 µA against 8.8 µA at ff_hot, −40 °C,
+       code 0, from the operating point in power-down). The start-up's pull-down followed its gate
+       drive and stayed on for about 0.8 µs after release, because the comparator's mirror load had
+       to slew back and engage then discharged through 0.25 µA. It took 8.6 pC from vgp after
+       release, against about 0.46 pC that doubles the core current (T5).
+     - real risk to the radio
+     - Each pull-down is a switch on engage in series with a copy of the start-up's resistor bias,
+       two keep-alive copies hold the comparator's load in conduction, and an inverter drives
+       engage, so the pull-down stops about 50 ns after the crossing and takes about 0.1 pC from vgp
+       (``doc/notes/startup-overshoot.md``).
+     - rows ``startup_peak`` (startup bench) and ``wake_peak`` (pd bench, both starts), at most 2,
+       at every corner and at −40, 27 and 85 °C, codes 0 and 63; planted fault
+       ``pulldown_width_slip``.
+       In the sign-off run on commit b66c80d (core extracted) the worst start-up peak was 1.25 and
+       the worst wake-up peak 1.37, both at ss_cold and −40 °C, and the fault gave 2.03 to 3.40.
+   * - W2
+     - A power-down of milliseconds ends in the operating point in power-down, where su and the other
+       floating nodes have settled elsewhere, but the wake rows started after 20 µs of power-down.
+     - real risk, uncovered
+     - The pd bench runs a second transient per code that starts from the operating point in
+       power-down, checked from its waveforms (row ``wake_op_start``). ``wake``, ``wake_state`` and
+       ``wake_peak`` take the worse of the two starts.
+     - pd bench, rows ``wake``, ``wake_state``, ``wake_peak`` and ``wake_op_start`` at every corner
+       and at −40, 27 and 85 °C.
+       In the sign-off run on commit b66c80d every start reached power-down, the worst wake-up took
+       5.3 µs and every settled output was within 0.00004 % of the working point.
+
+Review of the start-up's bounded pull-down
+------------------------------------------
+
+The start-up as changed for W1 was reviewed before it was merged, by reading the specification, the
+plan, the kit notes and the circuit, and by runs of the benches and scratch decks at the corners
+that stress it: the 10 µs ramp at ss and ff at −40 °C with 1.62 and 1.98 V, 1 ms ramps, 2 µs dips to
+0.5 V and 1.1 V, pd pulses down to 50 ns, and hand-applied comparator offsets of 7 to 10 mV in the
+early-release direction. Every case started, released once and settled at its own operating point,
+with no output above 1.37 times its settled value. A seeded mismatch run of the start-up, ramps at
+codes other than 0 and 63 and fast supply steps in operation were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SU1
+     - tt, 27 °C, code 32: the start-up draws 0.66 µA after release (0.87 µA at ff, 85 °C) against the
+       plan's 0.5 µA line, because the comparator's tail is doubled and the keep-alive copies add
+       0.08 µA.
+     - minor
+     - None. The doubled tail and the keep-alive copies are what make the release fast. The
+       quiescent row, which holds the whole budget, stays far inside its limit.
+     - iq bench, row ``quiescent``.
+       20.3 µA at tt in the sign-off run on commit b66c80d, against 20.0 µA before the change.

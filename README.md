@@ -26,17 +26,17 @@ mirrors distribute the result. Production picks the trim code from one reading o
 |---|---|---|---|
 | Output at code 32, typical (func_typical) | ≤ 5 % | 0.04 % | tt |
 | Output after trim, corner's own temperature and supply (func_corners) | ≤ 5 % | 1.25 % | ss_cold |
-| Output after trim over −40 to 85 °C, 1.62 to 1.98 V, 0.4 V to vdd − 0.4 V, 30 samples (accuracy) | ≤ 5 % | 2.53 % | ss_cold, sample 27 |
+| Output after trim over −40 to 85 °C, 1.62 to 1.98 V, 0.4 V to vdd − 0.4 V, 30 samples (accuracy) | ≤ 5 % | 2.63 % | tt, sample 8 |
 | Smallest trim step (trim_step_min) | ≥ 0.4 % | 0.746 % | ss_cold |
 | Largest trim step (trim_step_max) | ≤ 1.6 % | 1.392 % | ss_cold |
 | Trim range up (trim_range_up) | ≥ 15 % | 43.0 % | ss_cold |
 | Trim range down (trim_range_down) | ≥ 15 % | 23.7 % | ss_cold |
 | Box TC after trim (tc, stretch tc_stretch ≤ 150) | ≤ 300 ppm/°C | 42.5 ppm/°C | tt |
 | Line sensitivity (line) | ≤ 2 %/V | 0.36 %/V | ss_cold, −40 °C |
-| Output-to-output mismatch σ (match) | ≤ 1 % | 0.37 % | ff_hot |
-| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 12.2 µs | ss_cold, −40 °C |
+| Output-to-output mismatch σ (match) | ≤ 1 % | 0.44 % | ss_cold |
+| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 12.1 µs | ss_cold, −40 °C |
 | OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45° | 61.8° | ff_hot, −40 °C, code 0 |
-| Quiescent current (quiescent) | ≤ 60 µA | 20.0 µA | tt |
+| Quiescent current (quiescent) | ≤ 60 µA | 20.3 µA | tt |
 | Model against transistors over −40 to 85 °C after trim (model) | ≤ 2 % | 0.13 % | ff_hot, −40 °C, isnk0 |
 | Decoder testbench failures over every code and transition (logic_bench) | 0 | 0 | RTL in Icarus |
 | Decoder outputs unknown once the inputs are driven (logic_reset) | 0 | 0 | RTL in Icarus |
@@ -45,7 +45,7 @@ mirrors distribute the result. Production picks the trim code from one reading o
 | Decoder hold slack with a 5 % derate (flow_hold) | ≥ 0 ns | 0.493 ns | fast (ff, 100 °C, 1.95 V) |
 | Output change over 0.4 V to vdd − 0.4 V at code 32, a row of the project's own (compliance) | ≤ 0.2 % | 0.189 % | ss_cold |
 
-The power-down rows are the project's own. Each runs at every corner and at −40, 27 and 85 °C
+The power-down and peak rows are the project's own. Each runs at every corner and at −40, 27 and 85 °C
 unless it says otherwise.
 
 | Row | Limit | Result | Worst case |
@@ -55,18 +55,20 @@ unless it says otherwise.
 | Output current in power-down at 0.4 V and vdd − 0.4 V (pd_output) | ≤ 0.1 µA | 83 pA | ff_hot, 85 °C |
 | Supply current at the operating point in power-down (pd_dc_current) | ≤ 1 µA | 0.022 µA | ff_hot, 85 °C |
 | pd rising to every output below 0.1 µA (pd_entry) | ≤ 5 µs | 0.35 µs | ss_cold, 85 °C |
-| pd falling to every output within 1 % (wake) | ≤ 20 µs | 5.6 µs | ss_cold, 85 °C |
-| Settled output after wake-up against the operating point (wake_state) | ≤ 1 % | 0.00003 % | tt, −40 °C |
+| pd falling to every output within 1 %, after 20 µs of power-down and from the operating point in power-down (wake) | ≤ 20 µs | 5.3 µs | ss_cold, −40 °C |
+| Settled output after wake-up against the operating point (wake_state) | ≤ 1 % | 0.00004 % | ss_cold, 85 °C |
+| Largest output during wake-up against its settled value, both starts (wake_peak) | ≤ 2 | 1.37 | ss_cold, −40 °C |
+| Largest output during start-up from the 10 µs ramp against its settled value (startup_peak) | ≤ 2 | 1.25 | ss_cold, −40 °C |
 | Off vgp pull-up's leakage in operation (pd_hold_leak) | ≤ 1 nA | 1.0 pA | ss_cold, 85 °C |
-| 200 ns and 2 µs pd pulses, pd held through the ramp, t99 (pd_modes_t99) | ≤ 20 µs | 5.7 µs | ss_cold |
+| 200 ns and 2 µs pd pulses, pd held through the ramp, t99 (pd_modes_t99) | ≤ 20 µs | 5.4 µs | ss_cold |
 
 Every analog figure above is from the macro with its core drawn and extracted (capacitance only) and
 every other block from its schematic. The model row compares the Verilog-A model with that same
 circuit. The decoder rows come from its RTL in Icarus and from its routed layout. Every figure comes
-from one sign-off run, `signoff run signoff/megref.toml` on commit f9e66dd, made in the working
-checkout outside CI, which ended in SIGNOFF PASS after 20 min 47 s on 8 cores (other simulations
-shared the machine for its last ten minutes). It also planted the four faults of that configuration
-and caught each of them (see below).
+from one sign-off run, `signoff run signoff/megref.toml` on commit b66c80d, made in a working
+checkout outside CI, which ended in SIGNOFF PASS after 28 min on 8 cores (other simulations shared
+the machine for its first ten minutes). It also planted the five faults of that configuration and
+caught each of them (see below).
 
 The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml` on the same commit,
 which ended in SIGNOFF PASS:
@@ -79,23 +81,36 @@ which ended in SIGNOFF PASS:
 | Planted layout fault (one Q7 emitter left off e7) | caught | caught by LVS |
 | Area, wiring capacitance | | 5,664 µm², 407 fF |
 
-The outputs overshoot during start-up and wake-up. The peaks are in the datasheet, and no row bounds
-them yet.
 
 ### Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project. Its first lines say that
 it is a deliberate test bug.
 
-| Fault | Slip | Caught by | In run f9e66dd |
+| Fault | Slip | Caught by | In run b66c80d |
 |---|---|---|---|
 | `q7_unit_as_dummy` | one Q7 unit wired as a second dummy in both the schematic and the drawing, so the array is 1:6 and LVS still matches | model | 5.25 % at ff_hot (at most 2 %) |
 | `source_unit_pasted` | the sixth unit of source 1 pasted with the drain net of source 0 | func_typical | 16.6 % at tt (at most 5 %) |
 | `trim_reversed` | the decoder asserts sel[63 − trim] | logic_bench | 1,983 failures |
-| `idle_hold_on_a` | the start-up's idle hold drawn on node a instead of idle | pd_dc_current | 85.6 µA at ff_hot, 27 °C, 8 of 9 points over (at most 1 µA) |
+| `idle_hold_on_a` | the start-up's idle hold drawn on node a instead of idle | pd_dc_current | 84.6 µA at ff_hot, 27 °C, 8 of 9 points over (at most 1 µA) |
+| `pulldown_width_slip` | the bias copy under the start-up's vgp pull-down typed w=60 instead of w=6 | startup_peak | 3.40 at ss_cold, −40 °C, all 9 points over (at most 2) |
 | `q7_emitter_open` (core's configuration) | one Q7 emitter left off e7 in the drawing only | LVS | mismatch |
 
 The patches are in `tests/cases/faults/`.
+
+## Start-up
+
+The start-up pulls vgp and vbpc down until Q1 carries 1/16 of branch A, and then lets go. A
+comparator decides this from node a against the emitter of four sense pnp units (su), which a copy
+of the core mirror feeds. Each pull-down is a switch on engage in series with a copy of the
+start-up's 4.7 MΩ resistor bias, 24 bias units on vgp and 4 on vbpc, so its current spreads like the
+resistor (1.6 µA at ss and −40 °C, 2.5 µA at ff and −40 °C) and not with gate drive. An inverter
+from compare drives engage, and two quarter-unit copies of the bias keep the comparator's mirror
+load conducting while the input on node a is off, so the pull-down stops about 50 ns after the
+crossing. It then takes about 0.1 pC from vgp after release, against the 0.46 pC that would double
+the core current, and no output rises above 1.4 times its settled value at start-up or wake-up. The
+cause of the earlier overshoot, of up to 11 times, and the two attempts that removed it are in
+`doc/notes/startup-overshoot.md`.
 
 ## Power-down
 
@@ -260,7 +275,7 @@ The model bench fits the parameters at the corner that it runs at, trims the tra
 production does, and compares the model with it from −40 to 85 °C at 1.8 V with the outputs at 0.9 V,
 and at −40, 27 and 85 °C with the outputs at 0.4 V and vdd − 0.4 V. It writes the fit to
 `model_params.json` and `model_params.spice` and both currents to `sweep.csv` in its run folder. Its
-figures in the sign-off run on commit f9e66dd, model against the transistor circuit with the core
+figures in the sign-off run on commit b66c80d, model against the transistor circuit with the core
 extracted, are:
 
 | Corner | Code | Worst output, −40 to 85 °C (err_max_pct) | Outputs at 0.4 V and vdd − 0.4 V (err_compliance_pct) | Supply current less the sourced outputs (quiescent_err_pct) |
@@ -282,7 +297,7 @@ at every step, and applies every single-bit change and every full-word change fr
 each change it checks that only the right select is asserted and that the current is that code's.
 
 The flow bench (`make flow`) takes the decoder through the stock OpenROAD flow for sky130hd with
-`flow/config.mk`, on two cores (83 s in the sign-off run on commit f9e66dd). Its work folders go under `build/flow`, or under the
+`flow/config.mk`, on two cores (68 s in the sign-off run on commit b66c80d). Its work folders go under `build/flow`, or under the
 run folder when signoff runs it. The flow times and repairs both corners in one session:
 
 | Constraint | Value |

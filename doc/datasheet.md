@@ -108,18 +108,18 @@ alone, or from the Verilog-A model. The run column names the sign-off run that m
 |---|---|---|---|---|---|---|---|
 | Output at code 32, 27 °C, 1.8 V, error against 10 µA (func_typical) | ≤ 5 | 0.03782 | 0.03782 | 0.03782 | % | extracted core | A |
 | Output after trim at each corner's own temperature and supply, error against 10 µA (func_corners) | ≤ 5 | 0.146 | 0.146 | 1.251 | % | extracted core | A |
-| Output after trim over −40 to 85 °C, 1.62 to 1.98 V and 0.4 V to vdd − 0.4 V, 30 mismatch samples a corner, error against 10 µA (accuracy) | ≤ 5 | 0.516 | 1.378 | 2.531 | % | extracted core | A |
+| Output after trim over −40 to 85 °C, 1.62 to 1.98 V and 0.4 V to vdd − 0.4 V, 30 mismatch samples a corner, error against 10 µA (accuracy) | ≤ 5 | 0.6076 | 1.447 | 2.627 | % | extracted core | A |
 | Smallest trim step (trim_step_min) | ≥ 0.4 | 0.746 | 0.7485 | 0.75 | % | extracted core | A |
 | Largest trim step (trim_step_max) | ≤ 1.6 | 1.384 | 1.387 | 1.392 | % | extracted core | A |
 | Trim range above code 32 (trim_range_up) | ≥ 15 | 42.96 | 43.02 | 43.02 | % | extracted core | A |
 | Trim range below code 32 (trim_range_down) | ≥ 15 | 23.68 | 23.74 | 23.77 | % | extracted core | A |
-| Temperature coefficient after trim, box method, −40 to 85 °C (tc) | ≤ 300 | 42.51 | 42.51 | 42.51 | ppm/°C | extracted core | A |
-| Temperature coefficient after trim, stretch goal (tc_stretch) | ≤ 150 (stretch) | 42.51 | 42.51 | 42.51 | ppm/°C | extracted core | A |
+| Temperature coefficient after trim, box method, −40 to 85 °C (tc) | ≤ 300 | 42.49 | 42.49 | 42.49 | ppm/°C | extracted core | A |
+| Temperature coefficient after trim, stretch goal (tc_stretch) | ≤ 150 (stretch) | 42.49 | 42.49 | 42.49 | ppm/°C | extracted core | A |
 | Line sensitivity, 1.62 to 1.98 V (line) | ≤ 2 | 0.04275 | 0.07482 | 0.3575 | %/V | extracted core | A |
-| Output-to-output mismatch σ after trim, 30 samples a corner (match) | σ ≤ 1 | 0.3705 | 0.3707 | 0.3714 | % | extracted core | A |
-| Start-up to within 1 % after a 10 µs supply ramp, codes 0 and 63 (startup) | ≤ 20 | 11.03 | 11.45 | 12.21 | µs | extracted core | A |
-| OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45 | 61.75 | 68.48 | 73.72 | ° | extracted core | A |
-| Quiescent current, outputs excluded (quiescent) | ≤ 60 | 20.05 | 20.05 | 20.05 | µA | extracted core | A |
+| Output-to-output mismatch σ after trim, 30 samples a corner (match) | σ ≤ 1 | 0.4401 | 0.4401 | 0.4407 | % | extracted core | A |
+| Start-up to within 1 % after a 10 µs supply ramp, codes 0 and 63 (startup) | ≤ 20 | 11.03 | 11.45 | 12.12 | µs | extracted core | A |
+| OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45 | 61.75 | 68.49 | 73.72 | ° | extracted core | A |
+| Quiescent current, outputs excluded (quiescent) | ≤ 60 | 20.29 | 20.29 | 20.29 | µA | extracted core | A |
 | Verilog-A model against transistors, −40 to 85 °C (model) | ≤ 2 | 0.0557 | 0.1003 | 0.129 | % | model against transistors (extracted core) | A |
 | Decoder self-checking bench, failures over every code (logic_bench) | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | A |
 | Decoder outputs unknown after reset (logic_reset) | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | A |
@@ -127,27 +127,31 @@ alone, or from the Verilog-A model. The run column names the sign-off run that m
 | Decoder worst setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 | 13.84 | 13.84 | 13.84 | ns | routed layout | A |
 | Decoder worst hold slack, slow and fast corners, 5 % derate (flow_hold) | ≥ 0 | 0.493 | 0.493 | 0.493 | ns | routed layout | A |
 | Phase margin of the drawn core alone, codes 0, 32 and 63 (core_pm) | ≥ 45 | 61.75 | 70.29 | 79.13 | ° | extracted core | B |
-| Final output after the supply ramp against the working operating point (startup_state) | ≤ 1 | 1.4·10⁻⁵ | 3·10⁻⁵ | 3.2·10⁻⁵ | % | extracted core | A |
+| Final output after the supply ramp against the working operating point (startup_state) | ≤ 1 | 2.1·10⁻⁵ | 3.4·10⁻⁵ | 3.7·10⁻⁵ | % | extracted core | A |
+| Largest output during start-up from a 10 µs supply ramp, against its settled value, codes 0 and 63 (startup_peak) | ≤ 2 | 1.087 | 1.14 | 1.249 | ratio | extracted core | A |
 | Start-up release margin, node a above the sense pnp (startup_margin) | ≥ 20 | 32.82 | 50.01 | 65.26 | mV | extracted core | A |
 | Output change over 0.4 V to vdd − 0.4 V from its mid-rail value, code 32 (compliance) | ≤ 0.2 | 0.09373 | 0.09373 | 0.1889 | % | extracted core | A |
-| Supply current in power-down, codes 0 and 63, mean over 15 to 20 µs after pd rises (pd_current) | ≤ 1 | 0.001198 | 0.00153 | 0.02307 | µA | extracted core | A |
-| Supply current in power-down at tt and 27 °C, codes 0 and 63 (pd_current_typical) | ≤ 0.1 | 0.00153 | 0.00153 | 0.00153 | µA | extracted core | A |
+| Supply current in power-down, codes 0 and 63, mean over 15 to 20 µs after pd rises (pd_current) | ≤ 1 | 0.001207 | 0.001539 | 0.02308 | µA | extracted core | A |
+| Supply current in power-down at tt and 27 °C, codes 0 and 63 (pd_current_typical) | ≤ 0.1 | 0.001539 | 0.001539 | 0.001539 | µA | extracted core | A |
 | Output current in power-down, outputs at 0.4 V and vdd − 0.4 V (pd_output) | ≤ 0.1 | 2.2·10⁻⁶ | 3.7·10⁻⁶ | 8.3·10⁻⁵ | µA | extracted core | A |
-| Supply current in power-down once every node has settled, outputs at 0.4 V and vdd − 0.4 V (pd_dc_current) | ≤ 1 | 0.0005372 | 0.0008293 | 0.02209 | µA | extracted core | A |
-| Power-down entry, pd rising until every output is below 0.1 µA (pd_entry) | ≤ 5 | 0.1621 | 0.2238 | 0.3505 | µs | extracted core | A |
-| Wake-up, pd falling after 20 µs of power-down until every output is within 1 % of its settled value (wake) | ≤ 20 | 2.801 | 3.956 | 5.632 | µs | extracted core | A |
-| Settled output after wake-up against the working operating point (wake_state) | ≤ 1 | 1.4·10⁻⁵ | 3·10⁻⁵ | 3.2·10⁻⁵ | % | extracted core | A |
+| Supply current in power-down once every node has settled, outputs at 0.4 V and vdd − 0.4 V (pd_dc_current) | ≤ 1 | 0.0005401 | 0.000833 | 0.02211 | µA | extracted core | A |
+| Power-down entry, pd rising until every output is below 0.1 µA (pd_entry) | ≤ 5 | 0.1621 | 0.2241 | 0.3503 | µs | extracted core | A |
+| Wake-up, pd falling after 20 µs of power-down until every output is within 1 % of its settled value (wake) | ≤ 20 | 3.223 | 4.082 | 5.26 | µs | extracted core | A |
+| Settled output after wake-up against the working operating point (wake_state) | ≤ 1 | 2.1·10⁻⁵ | 3.4·10⁻⁵ | 3.7·10⁻⁵ | % | extracted core | A |
+| Largest output during wake-up, after 20 µs of power-down and from the operating point in power-down, against its settled value, codes 0 and 63 (wake_peak) | ≤ 2 | 1.033 | 1.124 | 1.37 | ratio | extracted core | A |
+| the wake from the operating point in power-down starts there: pd is high, engage is below 0.1 V, vgp is within 0.1 V of VDD and every output carries less than 0.1 uA until pd falls, codes 0 and 63 (wake_op_start) | ≥ 1 | 1 | 1 | 1 |  | extracted core | A |
 | Leakage of the off vgp pull-up in operation, code 32 (pd_hold_leak) | ≤ 1 | 0.0005719 | 0.0006349 | 0.001041 | nA | extracted core | A |
-| Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0 (pd_modes_t99) | ≤ 20 | 3.512 | 4.411 | 5.744 | µs | extracted core | A |
+| Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0 (pd_modes_t99) | ≤ 20 | 3.388 | 4.182 | 5.356 | µs | extracted core | A |
 
-Run A: signoff run signoff/megref.toml on commit f9e66dd (`build/signoff/megref`).
-Run B: signoff run signoff/megref_core.toml on commit f9e66dd (`build/signoff/megref_core`).
+Run A: signoff run signoff/megref.toml on commit b66c80d (`build/signoff/megref`).
+Run B: signoff run signoff/megref_core.toml on commit b66c80d (`build/signoff/megref_core`).
 <!-- END characteristics -->
 
 ### Peak output currents
 
-The outputs overshoot while the start-up pulls the core up, on a supply ramp and on every wake-up.
-The table gives the largest current of any output over codes 0 and 63 in three cases, each in µA
+The outputs rise a little above their settled values while the core comes up, on a supply ramp and
+on every wake-up. The start-up's pull-down is a copy of its resistor bias and stops within about
+50 ns of the core reaching its working state, so no output exceeds 1.4 times its settled value. The table gives the largest current of any output over codes 0 and 63 in three cases, each in µA
 and as a ratio to that output's settled value:
 
 | Case | Bench | Start |
@@ -160,23 +164,24 @@ The largest current and the largest ratio can come from different outputs or cod
 that megref feeds, and anything that its current sets, for the largest of the three peaks. Each
 figure in the table comes from the sign-off run named in its run column.
 
-Each peak lasts about a microsecond (Figures 4 and 6). The highest is during wake-up at ff_hot and
-−40 °C, where the outputs settle near 9 µA at code 0 and 16 µA at code 63.
+The highest current is during wake-up at ff_hot and −40 °C, about 21 µA at code 63 against a settled
+16.4 µA, and the highest ratio, 1.37, is during wake-up from the power-down operating point at
+ss_cold and −40 °C (Figures 4 and 6).
 
 <!-- BEGIN peaks: written by tools/plot_datasheet.py; edit the script, not this block -->
-| Corner | Temperature (°C) | During start-up (µA) | During wake-up (µA) | Source | Run |
-|---|---|---|---|---|---|
-| tt | −40 | 40.5 | 56.99 | extracted core | A |
-| tt | 27 | 26.36 | 49.46 | extracted core | A |
-| tt | 85 | 21.03 | 34.99 | extracted core | A |
-| ss_cold | −40 | 44.21 | 32.68 | extracted core | A |
-| ss_cold | 27 | 29.12 | 28.21 | extracted core | A |
-| ss_cold | 85 | 22.2 | 23.42 | extracted core | A |
-| ff_hot | −40 | 33.3 | 87.88 | extracted core | A |
-| ff_hot | 27 | 24.62 | 74.03 | extracted core | A |
-| ff_hot | 85 | 22.08 | 51.8 | extracted core | A |
+| Corner | Temperature (°C) | Start-up (µA) | Start-up ratio | Wake after 20 µs in power-down (µA) | Ratio | Wake from the power-down operating point (µA) | Ratio | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | −40 | 17.39 | 1.223 | 18.17 | 1.277 | 18.6 | 1.308 | extracted core | A |
+| tt | 27 | 16.3 | 1.14 | 15.53 | 1.086 | 16.07 | 1.124 | extracted core | A |
+| tt | 85 | 15.83 | 1.113 | 14.7 | 1.033 | 14.87 | 1.045 | extracted core | A |
+| ss_cold | −40 | 15.82 | 1.249 | 17.04 | 1.346 | 17.35 | 1.37 | extracted core | A |
+| ss_cold | 27 | 14.42 | 1.133 | 14.12 | 1.109 | 14.56 | 1.144 | extracted core | A |
+| ss_cold | 85 | 13.76 | 1.087 | 13.15 | 1.039 | 13.44 | 1.062 | extracted core | A |
+| ff_hot | −40 | 19.66 | 1.2 | 20.15 | 1.229 | 20.69 | 1.262 | extracted core | A |
+| ff_hot | 27 | 19.31 | 1.17 | 17.75 | 1.075 | 18.06 | 1.094 | extracted core | A |
+| ff_hot | 85 | 18.67 | 1.135 | 16.92 | 1.029 | 17 | 1.033 | extracted core | A |
 
-Run A: signoff run signoff/megref.toml on commit f9e66dd (`build/signoff/megref`).
+Run A: signoff run signoff/megref.toml on commit b66c80d (`build/signoff/megref`).
 <!-- END peaks -->
 
 ## Not characterised
@@ -212,9 +217,9 @@ The following are not characterised, and no figure above covers them:
 
 ![Wake-up](datasheet_wake.png)
 
-*Figure 6. Wake-up after 20 µs in power-down at codes 0 (solid) and 63 (dashed), every output, each corner at its own temperature. The line at 20 µs is the wake row's limit. From the pd bench in run A, extracted core.*
+*Figure 6. Wake-up at codes 0 (solid) and 63 (dashed), every output, each corner at its own temperature, after 20 µs in power-down (middle) and from the operating point in power-down (bottom). pd is solid for the first and dotted for the second. The line at 20 µs is the wake row's limit. From the pd bench in run A, extracted core.*
 
-Run A: signoff run signoff/megref.toml on commit f9e66dd (`build/signoff/megref`).
+Run A: signoff run signoff/megref.toml on commit b66c80d (`build/signoff/megref`).
 <!-- END figures -->
 
 ![Layout of megref_core](megref_core_layout.png)

@@ -44,9 +44,10 @@ and falling at 1.01 µs, and the internal nodes saved. That deck is not part of 
 The same wake-up through `signoff sim signoff/megref.toml pd_wake_dc --corner ff_hot --at temp=-40
 --schematic` on f9e66dd read 96.8 µA against 8.76 µA at code 0 (11.0 times) and 99.4 µA against
 16.4 µA at code 63 (6.1 times). The pd bench read 9.6 and 5.4 times, and the startup bench 3.3 and
-2.0 times, on the same commit, corner and temperature. pd_wake_dc is a copy of the pd bench whose
-transient starts from the operating point with pd high, kept on the working branch for these runs
-only.
+2.0 times, on the same commit, corner and temperature. pd_wake_dc was a copy of the pd bench whose
+transient starts from the operating point with pd high, used for these runs on a working branch and
+not kept. The pd bench now runs that wake-up itself, as its second transient, and prints its peak
+as `op_peak_ratio`.
 
 ## Fix
 
