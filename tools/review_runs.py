@@ -126,15 +126,20 @@ def startup_sample(seed):
 
 def startup_samples(args):
     print(f"review: startup at ss_cold, codes 0 and 63, {args.samples} mismatch samples", flush=True)
-    worst = None
+    worst = highest = None
     with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for seed, figures in pool.map(startup_sample, range(1, args.samples + 1)):
             t99 = float(figures["t99_us"])
             state = float(figures["state_err_pct"])
-            print(f"review: sample {seed}: t99 {t99:.2f} us, final against operating point {state:.3f} %", flush=True)
+            peak = float(figures["peak_ratio"])
+            print(f"review: sample {seed}: t99 {t99:.2f} us, final against operating point {state:.3f} %, "
+                  f"peak over settled {peak:.3f}", flush=True)
             if worst is None or t99 > worst[1]:
                 worst = (seed, t99, state)
+            if highest is None or peak > highest[1]:
+                highest = (seed, peak)
     print(f"review: worst sample {worst[0]}: t99 {worst[1]:.2f} us (limit 20), state error {worst[2]:.3f} %")
+    print(f"review: highest peak in sample {highest[0]}: {highest[1]:.3f} times the settled output (limit 2)")
 
 
 def startup_variants(args):
