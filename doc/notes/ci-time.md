@@ -60,3 +60,12 @@ and a sign-off run shared the machine:
 | acc_base4 | 8.6 to 11.3 | 56.1 s |
 
 Only the run on a nearly idle machine came under the plan's 40 s, by 0.1 s, so the row stays open.
+
+With the start-up's bias-limited pull-downs, the rows startup_peak, wake_peak and wake_op_start, the
+pd bench's second transient and the planted fault `pulldown_width_slip`, `.ci/run` on a clean clone
+of commit 172bdb8 with an empty HOME took 1,546 s and passed. The macro's spec check took 1,074 s and
+its five faults 439 s, and the core's sign-off about 30 s. `make startup-samples` ran two samples at
+a time beside it for its first 28 minutes. The new fault is the longest, because a fault reruns its
+row's nine points one after another and each startup run takes about 50 to 70 s. The sign-off run on
+commit b66c80d, with other simulations on the machine for its first ten minutes, took 640 s for that
+fault alone.

@@ -38,6 +38,12 @@ within 1 % by 12.07 µs (sample 21 was the slowest) against a limit of 20 µs, a
 within 0.03 % of the working operating point, so no sample stayed in the low-current band. This run
 took each output's last point as its final value, before the bench moved to the mean of the last 2 µs.
 
+The run was repeated on commit 172bdb8, with the start-up's bias-limited pull-downs and keep-alive
+copies, schematic core. Every sample settled within 1 % by 12.35 µs (sample 12 was the slowest),
+its final current was within 0.001 % of the working operating point, and no output rose above 1.26
+times its settled value (sample 26), against the peak rows' limit of 2. The run took 28 min with two
+samples at a time.
+
 ## Slow ramp and supply dip (`make startup-variants`, DR5)
 
 ss_cold, −40 °C, 1.62 V, codes 0 and 63.
