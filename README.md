@@ -104,13 +104,15 @@ The start-up pulls vgp and vbpc down until Q1 carries 1/16 of branch A, and then
 comparator decides this from node a against the emitter of four sense pnp units (su), which a copy
 of the core mirror feeds. Each pull-down is a switch on engage in series with a copy of the
 start-up's 4.7 MΩ resistor bias, 24 bias units on vgp and 4 on vbpc, so its current spreads like the
-resistor (1.6 µA at ss and −40 °C, 2.5 µA at ff and −40 °C) and not with gate drive. An inverter
-from compare drives engage, and two quarter-unit copies of the bias keep the comparator's mirror
-load conducting while the input on node a is off, so the pull-down stops about 50 ns after the
-crossing. It then takes about 0.1 pC from vgp after release, against the 0.46 pC that would double
-the core current, and no output rises above 1.4 times its settled value at start-up or wake-up. The
-cause of the earlier overshoot, of up to 11 times, and the two attempts that removed it are in
-`doc/notes/startup-overshoot.md`.
+resistor and not with gate drive. An inverter from compare drives engage, and two quarter-unit
+copies of the bias keep the comparator's mirror load conducting while the input on node a is off, so
+the pull-down stops soon after the crossing. In a transient deck made from the pd bench's deck at
+ff_hot and −40 °C, code 63, schematic core, on commit a7133d0, the pull-down carried 2.5 µA while
+engaged, stopped about 50 ns after the crossing and took 0.11 pC from vgp after release, against the
+plan's estimate of 0.46 pC that would double the core current. In the sign-off run on
+commit b66c80d (core extracted) no output rose above 1.25 times its settled value at start-up or 1.37
+times at wake-up. The cause of the earlier overshoot, of up to 11 times, and the two attempts that
+removed it are in `doc/notes/startup-overshoot.md`.
 
 ## Power-down
 

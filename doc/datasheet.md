@@ -150,8 +150,8 @@ Run B: signoff run signoff/megref_core.toml on commit b66c80d (`build/signoff/me
 ### Peak output currents
 
 The outputs rise a little above their settled values while the core comes up, on a supply ramp and
-on every wake-up. The start-up's pull-down is a copy of its resistor bias and stops within about
-50 ns of the core reaching its working state, so no output exceeds 1.4 times its settled value. The table gives the largest current of any output over codes 0 and 63 in three cases, each in µA
+on every wake-up. The start-up's pull-down is a copy of its resistor bias and stops soon after the
+core reaches its working state, so no output exceeds 1.4 times its settled value in run A. The table gives the largest current of any output over codes 0 and 63 in three cases, each in µA
 and as a ratio to that output's settled value:
 
 | Case | Bench | Start |
@@ -165,7 +165,7 @@ that megref feeds, and anything that its current sets, for the largest of the th
 figure in the table comes from the sign-off run named in its run column.
 
 The highest current is during wake-up at ff_hot and −40 °C, about 21 µA at code 63 against a settled
-16.4 µA, and the highest ratio, 1.37, is during wake-up from the power-down operating point at
+16.4 µA (run A, extracted core), and the highest ratio, 1.37, is during wake-up from the power-down operating point at
 ss_cold and −40 °C (Figures 4 and 6).
 
 <!-- BEGIN peaks: written by tools/plot_datasheet.py; edit the script, not this block -->
