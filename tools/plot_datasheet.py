@@ -14,11 +14,12 @@ PROJECT_CONFIG = ROOT / "signoff" / "megref.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SWEEP_HEADER = ["temp_c", "output", "transistor_a", "model_a"]
 OUTPUTS = ("isrc0", "isrc1", "isnk0", "isnk1")
-PLOTS = ("temperature", "trim", "compliance", "startup", "loop", "wake")
+PLOTS = ("temperature", "trim", "compliance", "startup", "loop", "wake", "noise", "psrr")
 WIDTH_IN, HEIGHT_IN, DPI = 7.0, 4.5, 100
 
 CORNER_COLOURS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ff_hot": "#c0392b"}
-UNITS = {"%": "%", "ppm/C": "ppm/°C", "%/V": "%/V", "us": "µs", "deg": "°", "uA": "µA", "ns": "ns", "mV": "mV"}
+UNITS = {"%": "%", "ppm/C": "ppm/°C", "%/V": "%/V", "us": "µs", "deg": "°", "uA": "µA", "ns": "ns", "mV": "mV",
+         "dB": "dB"}
 TYPICAL = {"corner": "tt", "temp": 27.0, "vdd": 1.8, "code": 32.0}
 
 # Short names for the table; a row not listed here shows its own description.
@@ -61,6 +62,9 @@ CHARACTERISTICS = {
                     "codes 0 and 63",
     "wake_peak": "Largest output during wake-up, after 20 µs of power-down and from the operating point in "
                  "power-down, against its settled value, codes 0 and 63",
+    "noise_source": "Current noise of isrc0, 10 Hz to 1 MHz, rms over 10 µA, code 32",
+    "noise_sink": "Current noise of isnk0, 10 Hz to 1 MHz, rms over 10 µA, code 32",
+    "psrr_1khz": "Supply rejection at 1 kHz, worst output, code 32",
 }
 
 # Columns of the peak table, as (bench, figure in its run.log, heading)
@@ -507,6 +511,48 @@ def plot_loop(runs, corners, out):
     return used, sources_text(used, "loop")
 
 
+def plot_noise(runs, corners, out):
+    used, folders = bench_runs(runs, "noise", corners)
+    figure, axes = new_figure()
+    for corner, folder in folders.items():
+        columns = read_columns(folder / "noise.dat", ["frequency", "isrc0", "isnk0"])
+        for output, style in (("isrc0", "-"), ("isnk0", ":")):
+            axes.loglog(columns["frequency"], [1e12 * value for value in columns[output]],
+                        color=CORNER_COLOURS.get(corner), linestyle=style, linewidth=1.0,
+                        label=f"{corner_label(corners, corner)}, {output}")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output current noise (pA/√Hz)")
+    axes.legend(fontsize=8, loc="upper right")
+    save(figure, out / "datasheet_noise.png")
+    return used, sources_text(used, "noise")
+
+
+def row_limit(name, key):
+    """A limit of one row of the project's configuration."""
+    for row in spec_rows():
+        if row["name"] == name and key in row:
+            return row[key]
+    raise DataError(f"{PROJECT_CONFIG} has no row {name} with a {key} limit")
+
+
+def plot_psrr(runs, corners, out):
+    used, folders = bench_runs(runs, "psrr", corners)
+    limit = row_limit("psrr_1khz", "min")
+    figure, axes = new_figure()
+    for corner, folder in folders.items():
+        columns = read_columns(folder / "psrr.dat", ["frequency", *OUTPUTS, "worst"])
+        axes.semilogx(columns["frequency"], columns["worst"], color=CORNER_COLOURS.get(corner), linewidth=1.0,
+                      label=corner_label(corners, corner))
+    axes.axhline(limit, color="#888888", linewidth=0.8)
+    axes.axvline(1e3, color="#888888", linewidth=0.8)
+    axes.axhline(0, color="#444444", linewidth=0.6)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Supply rejection, worst output (dB)")
+    axes.legend(fontsize=8, loc="upper right")
+    save(figure, out / "datasheet_psrr.png")
+    return used, sources_text(used, "psrr")
+
+
 CAPTIONS = {
     "temperature": ("datasheet_temperature.png", "Output against temperature", "Trimmed output against temperature at the three corners, "
                     "transistors (solid) and the Verilog-A model (dashed), every output", "model"),
@@ -525,9 +571,16 @@ CAPTIONS = {
              "corner at its own temperature, after 20 µs in power-down (middle) and from the operating point in "
              "power-down (bottom). pd is solid for the first and dotted for the second. The line at 20 µs is the "
              "wake row's limit", "pd"),
+    "noise": ("datasheet_noise.png", "Output current noise", "Current noise density of isrc0 (solid) and isnk0 (dotted) "
+              "at code 32, each corner at its own temperature. The kit's res_high_po model has thermal noise and no "
+              "flicker noise, so the trim resistors' flicker noise is missing", "noise"),
+    "psrr": ("datasheet_psrr.png", "Supply rejection", "Rejection of a signal on vdd by the worst output at code 32, "
+             "with the loads' supply quiet, each corner at its own temperature. Rejection is −20 log10 of the "
+             "relative output change over the relative supply change, so larger is better. The grey lines mark "
+             "the psrr_1khz row's limit at 1 kHz", "psrr"),
 }
 PLOTTERS = {"temperature": plot_temperature, "trim": plot_trim, "compliance": plot_compliance,
-            "startup": plot_startup, "loop": plot_loop, "wake": plot_wake}
+            "startup": plot_startup, "loop": plot_loop, "wake": plot_wake, "noise": plot_noise, "psrr": plot_psrr}
 
 
 # characteristics table

@@ -240,7 +240,7 @@ After `signoff run` on both configurations (as `.ci/run` does), give the commit 
     make datasheet-plots COMMIT=abc1234
 
 The script reads `spec/values.csv` of each run folder, and the files that the trim, compliance,
-startup, pd, loop and model benches write into their own run folders. The peak table reads the
+startup, pd, loop, model, noise and psrr benches write into their own run folders. The peak table reads the
 figures that the startup and pd benches print in each run folder's `run.log`. It stops with an error when a
 file is missing or cannot be read. To plot from `signoff sim` runs instead, give each output folder
 and the words that name its run:
