@@ -46,6 +46,7 @@ let place = 0
 let found = 0
 let low = 0
 let sens_10hz = 0
+let sens_1khz = 0
 
 * release check and output currents at the operating point
 save v(xdut.xbody.xstartup.engage) i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1)
@@ -96,25 +97,18 @@ while index lt 3
   let index = index + 1
 end
 
-* worst output's change at 10 Hz over 10 uA, per volt, to set beside the line bench
+* worst output's change over 10 uA per volt of vdd, the line bench's unit, at 10 Hz and 1 kHz
 let low = real(frequency[0])
 if abs(low / 10 - 1) gt 1m
   echo "Error: the sweep starts at $&low Hz, not at 10 Hz"
   quit 1
 end
-let sens_10hz = 100 * abs(i(vm_src0)[0]) / 10u
-let found = 100 * abs(i(vm_src1)[0]) / 10u
-if found gt sens_10hz
-  let sens_10hz = found
-end
-let found = 100 * abs(i(vm_snk0)[0]) / 10u
-if found gt sens_10hz
-  let sens_10hz = found
-end
-let found = 100 * abs(i(vm_snk1)[0]) / 10u
-if found gt sens_10hz
-  let sens_10hz = found
-end
+let change = abs(i(vm_src0))
+let change = change * (change ge abs(i(vm_src1))) + abs(i(vm_src1)) * (change lt abs(i(vm_src1)))
+let change = change * (change ge abs(i(vm_snk0))) + abs(i(vm_snk0)) * (change lt abs(i(vm_snk0)))
+let change = change * (change ge abs(i(vm_snk1))) + abs(i(vm_snk1)) * (change lt abs(i(vm_snk1)))
+let sens_10hz = 100 * change[0] / 10u
+let sens_1khz = 100 * change[places[0]] / 10u
 
 * rejection against frequency for the datasheet
 set wr_singlescale
@@ -155,5 +149,6 @@ echo "worst_1khz_db = $&worst_1khz_db"
 echo "worst_100khz_db = $&worst_100khz_db"
 echo "worst_1mhz_db = $&worst_1mhz_db"
 echo "sens_10hz_pct_per_v = $&sens_10hz"
+echo "sens_1khz_pct_per_v = $&sens_1khz"
 .endc
 .end

@@ -18,8 +18,7 @@ PLOTS = ("temperature", "trim", "compliance", "startup", "loop", "wake", "noise"
 WIDTH_IN, HEIGHT_IN, DPI = 7.0, 4.5, 100
 
 CORNER_COLOURS = {"tt": "#222222", "ss_cold": "#1f5fbf", "ff_hot": "#c0392b"}
-UNITS = {"%": "%", "ppm/C": "ppm/°C", "%/V": "%/V", "us": "µs", "deg": "°", "uA": "µA", "ns": "ns", "mV": "mV",
-         "dB": "dB"}
+UNITS = {"%": "%", "ppm/C": "ppm/°C", "%/V": "%/V", "us": "µs", "deg": "°", "uA": "µA", "ns": "ns", "mV": "mV"}
 TYPICAL = {"corner": "tt", "temp": 27.0, "vdd": 1.8, "code": 32.0}
 
 # Short names for the table; a row not listed here shows its own description.
@@ -64,7 +63,7 @@ CHARACTERISTICS = {
                  "power-down, against its settled value, codes 0 and 63",
     "noise_source": "Current noise of isrc0, 10 Hz to 1 MHz, rms over 10 µA, code 32",
     "noise_sink": "Current noise of isnk0, 10 Hz to 1 MHz, rms over 10 µA, code 32",
-    "psrr_1khz": "Supply rejection at 1 kHz, worst output, code 32",
+    "line_1khz": "Line sensitivity at 1 kHz, vdd alone, code 32",
 }
 
 # Columns of the peak table, as (bench, figure in its run.log, heading)
@@ -527,25 +526,14 @@ def plot_noise(runs, corners, out):
     return used, sources_text(used, "noise")
 
 
-def row_limit(name, key):
-    """A limit of one row of the project's configuration."""
-    for row in spec_rows():
-        if row["name"] == name and key in row:
-            return row[key]
-    raise DataError(f"{PROJECT_CONFIG} has no row {name} with a {key} limit")
-
-
 def plot_psrr(runs, corners, out):
     used, folders = bench_runs(runs, "psrr", corners)
-    limit = row_limit("psrr_1khz", "min")
     figure, axes = new_figure()
     for corner, folder in folders.items():
         columns = read_columns(folder / "psrr.dat", ["frequency", *OUTPUTS, "worst"])
         axes.semilogx(columns["frequency"], columns["worst"], color=CORNER_COLOURS.get(corner), linewidth=1.0,
                       label=corner_label(corners, corner))
-    axes.axhline(limit, color="#888888", linewidth=0.8)
-    axes.axvline(1e3, color="#888888", linewidth=0.8)
-    axes.axhline(0, color="#444444", linewidth=0.6)
+    axes.axhline(0, color="#888888", linewidth=0.8)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Supply rejection, worst output (dB)")
     axes.legend(fontsize=8, loc="upper right")
@@ -576,8 +564,8 @@ CAPTIONS = {
               "flicker noise, so the trim resistors' flicker noise is missing", "noise"),
     "psrr": ("datasheet_psrr.png", "Supply rejection", "Rejection of a signal on vdd by the worst output at code 32, "
              "with the loads' supply quiet, each corner at its own temperature. Rejection is −20 log10 of the "
-             "relative output change over the relative supply change, so larger is better. The grey lines mark "
-             "the psrr_1khz row's limit at 1 kHz", "psrr"),
+             "relative output change over the relative supply change, so larger is better. Below the line at 0 dB "
+             "the output changes by a larger share than the supply", "psrr"),
 }
 PLOTTERS = {"temperature": plot_temperature, "trim": plot_trim, "compliance": plot_compliance,
             "startup": plot_startup, "loop": plot_loop, "wake": plot_wake, "noise": plot_noise, "psrr": plot_psrr}
