@@ -96,6 +96,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise.dat isrc0 isnk0
 
+* The kit's res_high_po has thermal noise and no flicker noise in its model, so the trim resistors'
+* flicker noise is missing from these figures.
 let src0_10hz_pa = 1e12 * density[0]
 let src0_1khz_pa = 1e12 * density[1]
 let src0_100khz_pa = 1e12 * density[2]

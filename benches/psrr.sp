@@ -41,7 +41,6 @@ let places[0] = 40
 let places[1] = 80
 let places[2] = 100
 let index = 0
-let output = 0
 let place = 0
 let found = 0
 let low = 0
