@@ -14,14 +14,16 @@ the bench's `run.sp` from a `signoff sim` run at tt with the `.options sparse` l
 a deck of two resistors.
 
 The sparse solver costs little here. The whole bench, one operating point and two noise sweeps of
-101 points, took 19 s at tt.
+101 points, took 14 to 20 s a corner in `signoff sim` runs.
 
 ## The save list also applies to the noise analysis
 
 The release check saves only the start-up's engage node and two output currents before its `op`.
 ngspice kept that list for the noise analysis, found none of its vectors in it, and skipped the
 analysis with "Error: no data saved for Noise analysis; analysis not run", again with "Too many
-iterations without convergence". The deck clears the list with `delete all` after the `op`.
+iterations without convergence". The deck clears the list with `delete all` after the `op`. This
+and the next failure were met in `signoff sim signoff/megref.toml noise --corner tt` runs and in hand
+copies of their decks.
 
 ## The input source needs an AC value
 
@@ -33,5 +35,4 @@ noise does not depend on it, and the input-referred noise is not used.
 
 After `noise`, the current plot is the integrated one (onoise_total), and the spectrum is in the plot
 before it. The deck steps back with `setplot previous` and keeps that plot's name, as the loop bench
-does for its two AC runs. Both failures above were met in `signoff sim signoff/megref.toml noise
---corner tt` runs and in hand copies of their decks.
+does for its two AC runs.
