@@ -152,11 +152,35 @@ STARTUP_FIGURES = ("output_peak_ua", "peak_ratio")
 WAKE_FIGURES = ("wake_peak_ua", "pulse_peak_ratio", "op_peak_ua", "op_peak_ratio")
 
 
-def peak_run(folder, key, startup, wake):
-    """A run holding the startup and pd benches, with each point's peaks in the order of the peak table."""
+def peak_run(folder, key, startup, wake, noise=None):
+    """A run holding the startup and pd benches, with each point's peaks in the order of the peak table,
+    and the noise and psrr benches at each corner's own point when noise gives their figures."""
     points = {("startup", point): dict(zip(STARTUP_FIGURES, values)) for point, values in startup.items()}
     points |= {("pd", point): dict(zip(WAKE_FIGURES, values)) for point, values in wake.items()}
+    for point, values in (noise or {}).items():
+        for bench in ("noise", "psrr"):
+            points[bench, point] = {name: value for (owner, name, _), value in
+                                    zip(plot_datasheet.NOISE, values) if owner == bench}
     return make_run(folder, key, points)
+
+
+NOISE_VALUES = (218.8, 26.99, 11.42, 0.08708, 217.2, 26.79, 11.28, 0.08847, 45.09, 7.687, -3.775)
+
+
+def test_noise_table_known_answer(tmp_path):
+    run = peak_run(tmp_path, "A", {}, {}, {"tt": NOISE_VALUES, "ss_cold": [v / 2 for v in NOISE_VALUES]})
+    lines, used = plot_datasheet.noise_table([run], CORNERS)
+    assert lines[0].startswith("| Corner | isrc0 at 10 Hz (pA/√Hz) | 1 kHz | 100 kHz |")
+    assert lines[2] == ("| tt, 1.8 V, 27 °C | 218.8 | 26.99 | 11.42 | 0.08708 | 217.2 | 26.79 | 11.28 | 0.08847 | "
+                        "45.09 | 7.687 | −3.775 | extracted core | A |")
+    assert lines[3].startswith("| ss_cold, 1.62 V, −40 °C | 109.4 |")
+    assert used == [run]
+
+
+def test_noise_table_without_a_corner_fails(tmp_path):
+    run = peak_run(tmp_path, "A", {}, {}, {"tt": NOISE_VALUES})
+    with pytest.raises(plot_datasheet.DataError, match="ss_cold"):
+        plot_datasheet.noise_table([run], CORNERS)
 
 
 def test_peak_table_known_answer(tmp_path):
@@ -341,8 +365,9 @@ def blocks(*names):
 def test_datasheet_blocks_are_written(tmp_path):
     points = {"tt_temp_27": 28.4, "ss_cold_temp_-40": 61.5, "ff_hot_temp_85": 20.9}
     run = peak_run(tmp_path / "run", "A", {point: (value, value / 10) for point, value in points.items()},
-                   {point: (value + 10, value / 5, value + 20, value / 4) for point, value in points.items()})
-    sheet = write(tmp_path, "datasheet.md", "# Sheet\n\n" + blocks("characteristics", "figures", "peaks"))
+                   {point: (value + 10, value / 5, value + 20, value / 4) for point, value in points.items()},
+                   {point: NOISE_VALUES for point in points})
+    sheet = write(tmp_path, "datasheet.md", "# Sheet\n\n" + blocks("characteristics", "figures", "peaks", "noise"))
     skips = [argument for plot in plot_datasheet.PLOTS for argument in ("--skip", plot)]
     assert plot_datasheet.main(["--run", str(run.spec.parent), "run A", "--datasheet", str(sheet),
                                 "--out", str(tmp_path / "png"), *skips]) == 0

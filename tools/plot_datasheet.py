@@ -61,8 +61,6 @@ CHARACTERISTICS = {
                     "codes 0 and 63",
     "wake_peak": "Largest output during wake-up, after 20 µs of power-down and from the operating point in "
                  "power-down, against its settled value, codes 0 and 63",
-    "noise_source": "Current noise of isrc0, 10 Hz to 1 MHz, rms over 10 µA, code 32",
-    "noise_sink": "Current noise of isnk0, 10 Hz to 1 MHz, rms over 10 µA, code 32",
     "line_1khz": "Line sensitivity at 1 kHz, vdd alone, code 32",
 }
 
@@ -718,6 +716,42 @@ def peak_table(runs, corners):
     return lines, [run for run in runs if run in used]
 
 
+# noise and supply rejection
+
+# Columns of the noise and supply table, as (bench, figure in its run.log, heading)
+NOISE = (("noise", "src0_10hz_pa", "isrc0 at 10 Hz (pA/√Hz)"), ("noise", "src0_1khz_pa", "1 kHz"),
+         ("noise", "src0_100khz_pa", "100 kHz"), ("noise", "src0_rms_pct", "rms, 10 Hz to 1 MHz (%)"),
+         ("noise", "snk0_10hz_pa", "isnk0 at 10 Hz (pA/√Hz)"), ("noise", "snk0_1khz_pa", "1 kHz"),
+         ("noise", "snk0_100khz_pa", "100 kHz"), ("noise", "snk0_rms_pct", "rms, 10 Hz to 1 MHz (%)"),
+         ("psrr", "worst_1khz_db", "Rejection at 1 kHz (dB)"), ("psrr", "worst_100khz_db", "100 kHz (dB)"),
+         ("psrr", "worst_1mhz_db", "1 MHz (dB)"))
+
+
+def noise_table(runs, corners):
+    """Lines of the noise and supply table, one row a corner at its own temperature, and the runs that it uses."""
+    holders = {}
+    for bench in ("noise", "psrr"):
+        bench_runs(runs, bench, corners)
+        for corner in corners:
+            holders[bench, corner] = next(run for run in runs if corner in own_conditions(corners, run.points(bench)))
+    headings = ["Corner", *(heading for _, _, heading in NOISE), "Source", "Run"]
+    lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
+    used = []
+    for corner in corners:
+        cells = []
+        for bench, figure, _ in NOISE:
+            folder = own_conditions(corners, holders[bench, corner].points(bench))[corner]
+            cells.append(number(read_figures(folder / "run.log", [figure])[figure]))
+        row_runs = []
+        for bench in ("noise", "psrr"):
+            if holders[bench, corner] not in row_runs:
+                row_runs.append(holders[bench, corner])
+        used += [run for run in row_runs if run not in used]
+        source = " and ".join(sorted({bench_source(holders[bench, corner], bench) for bench in ("noise", "psrr")}))
+        lines.append(f"| {corner_label(corners, corner)} | {' | '.join(cells)} | {source} | {keys_text(row_runs)} |")
+    return lines, [run for run in runs if run in used]
+
+
 def runs_text(runs):
     return [f"Run {run.key}: {run.label} (`{run.spec.parent.relative_to(ROOT) if run.spec.parent.is_relative_to(ROOT) else run.spec.parent}`)."
             for run in runs]
@@ -787,6 +821,11 @@ def main(argv=None):
         print("plot_datasheet: reading the start-up and wake-up peaks", flush=True)
         peaks, used = peak_table(runs, corners)
         text = replace_block(text, "peaks", peaks + [""] + runs_text(used))
+
+        # noise and supply rejection
+        print("plot_datasheet: reading the noise and supply figures", flush=True)
+        noise, used = noise_table(runs, corners)
+        text = replace_block(text, "noise", noise + [""] + runs_text(used))
         path.write_text(text)
         print(f"plot_datasheet: wrote the characteristics table, {len(made)} figures and {len(peaks) - 2} rows "
               f"of peak currents into {path.name}")

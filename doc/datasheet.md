@@ -184,12 +184,33 @@ ss_cold and −40 °C (Figures 4 and 6).
 Run A: signoff run signoff/megref.toml on commit b66c80d (`build/signoff/megref`).
 <!-- END peaks -->
 
+### Noise and supply rejection
+
+The outputs' current noise at code 32 is set by the core and the distribution's nMOS reference. Below
+1 kHz the flicker noise of the pnp array leads (Q1 alone gives about 39 % of the noise power at
+10 Hz), and at 100 kHz the channel noise of the OTA input pair and of the nMOS reference. The table
+gives the noise density of isrc0 and isnk0 and the noise integrated from 10 Hz to 1 MHz as an rms
+share of 10 µA, each corner at its own temperature, with the outputs loaded as in every bench. The
+kit's res_high_po model has thermal noise and no flicker noise, so the resistors' flicker noise is
+missing from these figures.
+
+Supply rejection is the relative change of an output over the relative change of vdd, given as
+−20 log10 of that ratio, so a larger figure rejects more. The table gives the worst of the four
+outputs. It falls by 20 dB a decade from about 1 kHz and is below 0 dB between about 300 kHz and
+1.5 MHz at every corner: a ripple there moves the outputs by a larger share than it moves vdd. Filter
+vdd for megref if the radio's supply carries ripple in that band. At 1 kHz the worst output's change
+is held to the line row's 2 %/V by the row line_1khz. The specification sets no noise or rejection
+limit, so no other figure here gates the sign-off.
+
+<!-- BEGIN noise: written by tools/plot_datasheet.py; edit the script, not this block -->
+<!-- END noise -->
+
 ## Not characterised
 
 The following are not characterised, and no figure above covers them:
 
-- Noise of the outputs. No noise analysis has been run.
-- Power-supply rejection at any frequency other than DC. The line sensitivity row is a DC figure.
+- Flicker noise of the resistors. The kit's res_high_po model has none, so the noise figures below
+  1 kHz leave out the trim network's and the bias strings' share.
 - Changing the trim code while the outputs are in use.
 
 ## Plots
