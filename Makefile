@@ -7,17 +7,21 @@ export TMPDIR ?= /tmp
 
 all: gmid decode trim-network layout model
 
-# drawn core, written by its gdstk script
+# drawn blocks, each written by its gdstk script
 .PHONY: layout
-layout: build/gds/megref_core.gds
+layout: build/gds/megref_core.gds build/gds/distribution.gds
 build/gds/megref_core.gds: layout/megref_core.py
 	$(PYTHON) layout/megref_core.py
 
-# layout picture for the docs, with KLayout's Python
+build/gds/distribution.gds: layout/distribution.py
+	$(PYTHON) layout/distribution.py
+
+# layout pictures for the docs, with KLayout's Python
 PYTHON_EXE ?= python3
 .PHONY: layout-plot
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/gds/distribution.gds doc/distribution_layout.png 1400
 
 # Verilog-A model, compiled for ngspice
 .PHONY: model
