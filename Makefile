@@ -7,17 +7,20 @@ export TMPDIR ?= /tmp
 
 all: gmid decode trim-network layout model
 
-# drawn core, written by its gdstk script
+# drawn blocks, each written by its gdstk script
 .PHONY: layout
-layout: build/gds/megref_core.gds
+layout: build/gds/megref_core.gds build/gds/startup.gds
 build/gds/megref_core.gds: layout/megref_core.py
 	$(PYTHON) layout/megref_core.py
+build/gds/startup.gds: layout/startup.py
+	$(PYTHON) layout/startup.py
 
 # layout picture for the docs, with KLayout's Python
 PYTHON_EXE ?= python3
 .PHONY: layout-plot
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/gds/startup.gds doc/startup_layout.png 1400
 
 # Verilog-A model, compiled for ngspice
 .PHONY: model

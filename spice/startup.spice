@@ -11,7 +11,57 @@ xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 * (doc/notes/startup-bias-switch.md); 10 kohm on, 0.2 % of the resistor.
 xsb rtopb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * 4.7 Mohm, 0.21 to 0.28 uA from ss to ff
-xrb rtopb bias vss sky130_fd_pr__res_high_po w=0.35 l=4800
+* Drawn folded, as 48 segments of 99.05 um in series. Each segment carries its own head (about
+* 960 ohm with the length that the model adds), so 4754 um keeps the 4.78 Mohm of one 4800 um
+* resistor at tt and 27 C.
+xrb1 rtopb rb1 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb2 rb1 rb2 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb4 rb3 rb4 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb5 rb4 rb5 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb6 rb5 rb6 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb7 rb6 rb7 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb8 rb7 rb8 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb9 rb8 rb9 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb10 rb9 rb10 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb11 rb10 rb11 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb12 rb11 rb12 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb13 rb12 rb13 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb14 rb13 rb14 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb15 rb14 rb15 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb16 rb15 rb16 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb17 rb16 rb17 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb18 rb17 rb18 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb19 rb18 rb19 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb20 rb19 rb20 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb21 rb20 rb21 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb22 rb21 rb22 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb23 rb22 rb23 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb24 rb23 rb24 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb25 rb24 rb25 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb26 rb25 rb26 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb27 rb26 rb27 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb28 rb27 rb28 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb29 rb28 rb29 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb30 rb29 rb30 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb31 rb30 rb31 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb32 rb31 rb32 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb33 rb32 rb33 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb34 rb33 rb34 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb35 rb34 rb35 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb36 rb35 rb36 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb37 rb36 rb37 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb38 rb37 rb38 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb39 rb38 rb39 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb40 rb39 rb40 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb41 rb40 rb41 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb42 rb41 rb42 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb43 rb42 rb43 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb44 rb43 rb44 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb45 rb44 rb45 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb46 rb45 rb46 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb47 rb46 rb47 vss sky130_fd_pr__res_high_po w=0.35 l=99.05
+xrb48 rb47 bias vss sky130_fd_pr__res_high_po w=0.35 l=99.05
 * Clamp the bias line in power-down. Its diodes would let it float down as 1/t.
 xhb bias pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * two units, so every copy below is ratioed from one
