@@ -196,7 +196,7 @@ def to_track(net, x, y, layer, wd):
 
 
 def row(strips, nmos):
-    """Draw one row of strips and wire each terminal to its rail or track; returns the x extent."""
+    """Draw one row of strips and wire each terminal to its rail or track; returns its east end."""
     rail = "vss" if nmos else "vdd"
     x = XROW
     lvt_boxes = []
@@ -218,7 +218,7 @@ def row(strips, nmos):
         centres, gates = mos(x, y0, poly)
 
         # source and drain regions
-        for xc, net, i in zip(centres, regions, range(len(regions))):
+        for i, (xc, net) in enumerate(zip(centres, regions)):
             h = min(fingers[max(i - 1, 0)][1], fingers[min(i, len(fingers) - 1)][1])
             if net == rail:
                 if nmos:
@@ -235,13 +235,13 @@ def row(strips, nmos):
                     to_track(net, xc, ym + 0.2, "m3", WV)
 
         # gate contacts
-        for (gate, w, l), (a, b), i in zip(fingers, gates, range(len(fingers))):
+        for i, ((gate, w, l), (a, b)) in enumerate(zip(fingers, gates)):
             xg = (a + b) / 2
             if l < 0.7:                 # too short for a pad between the strips: contact over the rail region
                 k = i if regions[i] == rail else i + 1
                 xg = centres[k]
             if gate == rail:
-                yp = y0 + w + GAP + BUS / 2 if nmos is False else y0 - GAP - BUS / 2
+                yp = y0 - GAP - BUS / 2 if nmos else y0 + w + GAP + BUS / 2
             else:
                 yp = y0 + w + GAP + BUS / 2 if nmos else y0 - GAP - BUS / 2
             rect("poly", min(a, xg - 0.25), yp - BUS / 2, max(b, xg + 0.25), yp + BUS / 2)

@@ -13,8 +13,8 @@ reports an error, and the sign-off voids the whole run. Every row of those two b
 "not measured": startup, startup_state and startup_peak, and pd_output, pd_dc_current,
 pd_hold_leak and pd_leak_released. For the same reason the faults `pulldown_width_slip` and
 `idle_hold_on_a` can't be caught, because their rows already fail without the patch. Net names
-are kept, so the probes of engage and compare in the pd, pd_modes, line, trim, loop and compliance
-benches still work, and the pd bench ran clean at tt.
+are kept, so the pd bench's probes of engage and compare worked, and that bench ran clean at tt.
+The other benches that read engage (pd_modes, line, trim, loop, compliance) were not run.
 
 The benches were left unchanged in the work that drew the start-up. Each needs its device probe
 replaced, for example by a current that the extracted start-up still exposes, or its figure moved to
