@@ -243,7 +243,7 @@ tt and 27 °C. The schematic holds the same 48 segments. a, su, vgp, vbpc and pd
 west edge, pdb on met2 at the east edge toward the distribution, and vdd and vss on their met1
 rails. `make layout` writes `build/gds/startup.gds` beside the core's.
 
-The start-up has a sign-off of its own, `signoff run signoff/startup.toml` on commit 3d7a658, which
+The start-up has a sign-off of its own, `signoff run signoff/startup.toml` on commit 4a4f20f, which
 ended in SIGNOFF PASS. Its limits (`signoff/startup.limits.toml`) are the project's own.
 
 | Item | Limit | Result |

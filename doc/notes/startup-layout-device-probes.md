@@ -23,15 +23,18 @@ that the released start-up draws from vgp, the off pull-up's leakage included (a
 ff_hot and 85 °C).
 
 Every other figure was still printed in the voided runs. The table below gives the rows' figures
-from `signoff sim signoff/megref.toml BENCH --corner CORNER` on the drawn start-up (core and
-start-up extracted), first as printed in the voided runs of the project, then from a scratch copy in
-which only the two probe lines were removed. That copy is not part of the project.
+from `signoff sim signoff/megref.toml BENCH --corner CORNER` on commit 4a4f20f, with the core and
+the start-up extracted and the other blocks from their schematics. The first column is as printed
+in the voided runs, the second from a copy of that commit in which only the two probe lines were
+removed. That copy is not part of the project. The fault runs applied each patch and rebuilt the
+layout first, and `signoff extract` matched each patched drawing.
 
 | Bench, corner | Figure | Voided run | Scratch copy, row |
 |---|---|---|---|
 | startup, tt | t99, peak over settled | 11.17 to 11.73 µs, 1.12 to 1.23 | met: 11.73 µs, 1.23 |
 | startup, ss_cold, −40 °C | t99, peak over settled | 12.20 µs, 1.27 | met: 12.20 µs, 1.27 |
 | startup, ff_hot, −40 °C | t99, peak over settled | 11.03 µs, 1.21 | met: 11.03 µs, 1.21 |
+| pd, tt | entry, supply in power-down, wake, peak over settled | not voided | met: 0.25 µs, 0.0045 µA, 5.0 µs, 1.39 |
 | pd_leak, tt | supply at the operating point in power-down | 0.0007 to 0.0038 µA | met: 0.0038 µA |
 | pd_leak, tt, fault `idle_hold_on_a` | the same | 9.6 to 52 µA | missed at all 3 temperatures |
 | startup, tt, fault `pulldown_width_slip` | peak over settled | 2.99 to 3.75 | missed at all 3 temperatures |

@@ -5,7 +5,7 @@ of the core's 3 × 3 array. Each side of the ring fills its own box with licon c
 core the side boxes and the top and bottom boxes abut, and the centring happens to leave 0.2 µm
 between the cuts where they meet. In the start-up's column the top box is 6.9 µm long, its cuts
 start 0.125 µm from its end, and they came within 0.16 µm of the cuts of the side boxes. Both halves
-of DRC reported licon.2 (contact spacing below 0.17 µm) at the four corners of the ring, 8 errors in
+of DRC reported licon.2 (contact spacing below 0.17 µm) at the corners of the ring, 8 errors in
 KLayout and 12 in Magic.
 
 The top and bottom boxes now stop 0.1 µm inside the column instead of 0.1 µm outside it, so their cuts
