@@ -9,12 +9,13 @@ all: gmid decode trim-network layout model
 
 # drawn blocks, each written by its gdstk script
 .PHONY: layout
-layout: build/gds/megref_core.gds build/gds/distribution.gds
+layout: build/gds/megref_core.gds build/gds/distribution.gds build/gds/startup.gds
 build/gds/megref_core.gds: layout/megref_core.py
 	$(PYTHON) layout/megref_core.py
-
 build/gds/distribution.gds: layout/distribution.py
 	$(PYTHON) layout/distribution.py
+build/gds/startup.gds: layout/startup.py
+	$(PYTHON) layout/startup.py
 
 # layout pictures for the docs, with KLayout's Python
 PYTHON_EXE ?= python3
@@ -22,6 +23,7 @@ PYTHON_EXE ?= python3
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py build/gds/distribution.gds doc/distribution_layout.png 1400
+	$(PYTHON_EXE) layout/plot.py build/gds/startup.gds doc/startup_layout.png 1400
 
 # Verilog-A model, compiled for ngspice
 .PHONY: model
