@@ -1,4 +1,4 @@
-megref pd_leak: power-down operating points with the outputs at both ends of their range, and the vgp hold's leakage in operation
+megref pd_leak: power-down operating points with the outputs at both ends of their range, then the working point
 .include ../spice/megref_core.spice
 .include ../spice/megref.spice
 .include ../build/decode/trim_decode.spice
@@ -113,13 +113,10 @@ if i(vo_isrc0) lt 5u
   let released = 0
 end
 
-* channel and drain junction current of the off vgp pull-up
-let leak_na = 1e9 * (abs(@m.xdut.xbody.xstartup.xhg.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbody.xstartup.xhg.msky130_fd_pr__pfet_01v8[ibd]))
 let output_ua = 1e6 * worst
 let dc_current_ua = 1e6 * supply
 echo "output_ua = $&output_ua"
 echo "dc_current_ua = $&dc_current_ua"
 echo "released = $&released"
-echo "hold_leak_na = $&leak_na"
 .endc
 .end

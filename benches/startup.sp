@@ -44,7 +44,6 @@ let last = 0
 let late = 0
 let error = 0
 let top = 0
-let pulldown = vector(2)
 let output_peak = vector(2)
 let peak_ratio = vector(2)
 let settled = 0
@@ -64,7 +63,7 @@ while run lt 2
   let reference[3] = i(vm_snk1)
 
   * power-up from zero
-  save v(vdd) i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1) i(vsup) @m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id]
+  save v(vdd) i(vm_src0) i(vm_src1) i(vm_snk0) i(vm_snk1) i(vsup)
   tran 20n 40u
   let stop = vecmax(time)
   let window = stop - 2u
@@ -82,7 +81,6 @@ while run lt 2
   let final[3] = end3
   let top = -vecmin(i(vsup))
   let peak[run] = top
-  let pulldown[run] = vecmax(@m.xdut.xbody.xstartup.xpg.msky130_fd_pr__nfet_01v8[id])
 
   * largest output current during the start
   let top = vecmax(abs(i(vm_src0)))
@@ -182,13 +180,11 @@ end
 let t99_us = 1e6 * vecmax(t99)
 let state_err_pct = vecmax(state_err)
 let peak_ua = 1e6 * vecmax(peak)
-let pulldown_ua = 1e6 * vecmax(pulldown)
 let output_peak_ua = 1e6 * vecmax(output_peak)
 let worst_ratio = vecmax(peak_ratio)
 echo "t99_us = $&t99_us"
 echo "state_err_pct = $&state_err_pct"
 echo "peak_supply_ua = $&peak_ua"
-echo "startup_peak_ua = $&pulldown_ua"
 echo "output_peak_ua = $&output_peak_ua"
 echo "peak_ratio = $&worst_ratio"
 .endc

@@ -27,8 +27,8 @@ xstartup vdd vss pd pdb a su vgp vbpc startup
 xdist vdd vss pd pdb ref vbpc isrc0 isrc1 isnk0 isnk1 distribution
 
 * estimated wire loads between blocks
-* The core's own wiring comes from its extraction, so only the routes between blocks are estimated
-* here, at about 0.1 fF/um of metal 2 and 3.
+* The drawn blocks' own wiring comes from their extraction, so only the routes between blocks are
+* estimated here, at about 0.1 fF/um of metal 2 and 3, until the top level is drawn.
 cw_a a vss 40f
 cw_rtop rtop vss 40f
 cw_e7 e7 vss 40f

@@ -352,7 +352,7 @@ def test_row_entries_take_each_corner_from_the_first_run(tmp_path):
 def test_power_down_rows_are_in_the_table():
     names = {row["name"] for row in plot_datasheet.spec_rows()}
     for name in ("pd_current", "pd_current_typical", "pd_output", "pd_entry", "wake", "wake_state",
-                 "pd_hold_leak", "pd_modes_t99"):
+                 "startup_hold_leak", "pd_modes_t99"):
         assert name in names and name in plot_datasheet.CHARACTERISTICS
     assert not {name for name in names if name.endswith("_released")}
 

@@ -9,7 +9,8 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
-LIMITS = (ROOT / "signoff" / "megref.limits.toml", ROOT / "signoff" / "megref_core.limits.toml")
+LIMITS = (ROOT / "signoff" / "megref.limits.toml", ROOT / "signoff" / "megref_core.limits.toml",
+          ROOT / "signoff" / "distribution.limits.toml", ROOT / "signoff" / "startup.limits.toml")
 PROJECT_CONFIG = ROOT / "signoff" / "megref.toml"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SWEEP_HEADER = ["temp_c", "output", "transistor_a", "model_a"]
@@ -55,7 +56,12 @@ CHARACTERISTICS = {
     "pd_entry": "Power-down entry, pd rising until every output is below 0.1 µA",
     "wake": "Wake-up, pd falling after 20 µs of power-down until every output is within 1 % of its settled value",
     "wake_state": "Settled output after wake-up against the working operating point",
-    "pd_hold_leak": "Leakage of the off vgp pull-up in operation, code 32",
+    "startup_hold_leak": "Current that the released start-up draws from vgp, off pull-up and pull-down together, "
+                         "drawn start-up alone",
+    "startup_block": "Worst margin of the drawn start-up alone: pull-down engaged, current once released, "
+                     "pull-up in power-down, each over its bound",
+    "distribution_ratio": "Each output against five times an ideal 2 µA reference, outputs at 0.4 V and "
+                          "vdd − 0.4 V, drawn distribution alone",
     "pd_modes_t99": "Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0",
     "startup_peak": "Largest output during start-up from a 10 µs supply ramp, against its settled value, "
                     "codes 0 and 63",
@@ -73,6 +79,7 @@ PEAKS = (("startup", "output_peak_ua", "Start-up (µA)"),
          ("pd", "op_peak_ratio", "Ratio"))
 
 # Benches that simulate no transistor netlist, and the model bench, name their own source.
+DRAWN = (("megref_core", "core"), ("distribution", "distribution"), ("startup", "start-up"))
 BENCH_SOURCES = {"logic": "RTL in Icarus", "flow": "routed layout", "model": "model against transistors"}
 
 BEGIN = "<!-- BEGIN {name}: written by tools/plot_datasheet.py; edit the script, not this block -->"
@@ -269,12 +276,15 @@ def pd_fall(columns, path):
 
 
 def netlist_source(folder):
-    """Whether a run simulated the extracted core or the schematic, from the cells that signoff gave it."""
+    """Which blocks a run simulated extracted, from the cells that signoff gave it, or "schematic"."""
     cells = pathlib.Path(folder) / "cells.spice"
     if not cells.is_file():
         raise DataError(f"{cells} is missing, so the source of this run's figures is unknown")
-    extracted = re.findall(r"(?m)^\* (\S+), extracted by Magic", cells.read_text())
-    return "extracted core" if "megref_core" in extracted else "schematic"
+    extracted = set(re.findall(r"(?m)^\* (\S+), extracted by Magic", cells.read_text()))
+    names = [name for cell, name in DRAWN if cell in extracted]
+    if not names:
+        return "schematic"
+    return "extracted " + (names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1])
 
 
 def sources_text(runs, bench):
@@ -572,7 +582,7 @@ PLOTTERS = {"temperature": plot_temperature, "trim": plot_trim, "compliance": pl
 # characteristics table
 
 def spec_rows():
-    """Every locked row, then the project's own rows that a reader needs."""
+    """Every locked row, the drawn blocks' own rows, then the macro's own rows that a reader needs."""
     rows = []
     for path in LIMITS:
         with open(path, "rb") as handle:
