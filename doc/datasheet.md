@@ -99,9 +99,10 @@ every corner, temperature, trim code and mismatch sample that the row runs. Typ 
 tt, 27 °C, 1.8 V and code 32, or the mean over the samples at tt where the row runs mismatch
 samples. The errors are magnitudes against 10 µA, so min is the best case's worst output.
 
-The source column tells whether a figure comes from the macro with its drawn core extracted
-(capacitance only) and every other block from its schematic ("extracted core"), from the schematic
-alone, or from the Verilog-A model. The run column names the sign-off run that made it.
+The source column tells whether a figure comes from the macro with its drawn blocks extracted
+(capacitance only) and every other block from its schematic ("extracted core, distribution and
+start-up", with the trim network and the decoder from their schematics), from the schematic alone,
+or from the Verilog-A model. The run column names the sign-off run that made it.
 
 <!-- BEGIN characteristics: written by tools/plot_datasheet.py; edit the script, not this block -->
 | Characteristic | Limit | Min | Typ | Max | Unit | Source | Run |
@@ -246,8 +247,21 @@ Run A: signoff run signoff/megref.toml on commit b66c80d (`build/signoff/megref`
 ![Layout of megref_core](megref_core_layout.png)
 
 *The drawn core (megref_core) in 90 µm by 63 µm: the pnp array 3 × 3 with Q1 at the centre, the OTA
-and the core mirror. The picture is made from the layout by `make layout-plot`. Only the core is
-drawn. The trim network, the start-up and the distribution are simulated from their schematics.*
+and the core mirror.*
+
+![Layout of distribution](distribution_layout.png)
+
+*The drawn distribution in 146 µm by 127 µm: the nMOS and pMOS mirror units in common-centroid rows
+with dummies at the row ends, their cascodes in rows of their own, and the two bias strings folded
+between the rows.*
+
+![Layout of startup](startup_layout.png)
+
+*The drawn start-up in 108 µm by 63 µm: the 4.7 MΩ bias resistor folded, the four sense pnps in a row,
+the comparator pair common-centroid, the pull-downs and the power-down devices.*
+
+The pictures are made from the layouts by `make layout-plot`. The trim network is simulated from its
+schematic.
 
 ## Making the plots and the table
 

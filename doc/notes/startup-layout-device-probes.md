@@ -40,3 +40,13 @@ layout first, and `signoff extract` matched each patched drawing.
 | startup, tt, fault `pulldown_width_slip` | peak over settled | 2.99 to 3.75 | missed at all 3 temperatures |
 
 The state error after the ramp stayed below 0.0001 % in every startup run.
+
+## Fix
+
+Both probes were removed on commit 6b92980. The startup bench no longer saves the pull-down's drain
+current, since no row judged `startup_peak_ua`, and the peak rows read the outputs alone. The off
+pull-up's leakage moved from the macro's pd_leak bench to the drawn start-up's own configuration,
+where the startup_block bench reads the whole current that the released start-up draws from vgp
+(row startup_hold_leak, at most 1 nA). In `signoff run signoff/startup.toml` on commit 6b92980 that
+current was at most 0.0039 nA (ff_hot, 85 °C), and the start-up's own row startup_block kept a
+margin of 1.71 (ss_cold, −40 °C).
