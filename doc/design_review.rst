@@ -131,7 +131,7 @@ Second review
        schematic in the CI run);
        ``make startup-samples`` (outside CI).
    * - SR3
-     - ss, 85 °C: a pMOS connect switch with its gate at vss has VSG near VEB (0.57 V) below |Vth|
+     - ss, 85 °C: a pMOS connect switch with its gate at vss has VSG near VEB (0.57 V) below its threshold
        and eight times its cold resistance.
      - real risk to accuracy
      - Every sense and connect switch, and R2a's matching switch, is a transmission gate with an
@@ -256,8 +256,9 @@ the operating point in power-down, which the benches did not start from at the t
      - rows ``startup_peak`` (startup bench) and ``wake_peak`` (pd bench, both starts), at most 2,
        at every corner and at −40, 27 and 85 °C, codes 0 and 63; planted fault
        ``pulldown_width_slip``.
-       In the sign-off run on commit b66c80d (core extracted) the worst start-up peak was 1.25 and
-       the worst wake-up peak 1.37, both at ss_cold and −40 °C, and the fault gave 2.03 to 3.40.
+       In the sign-off run on commit d491abc (core, distribution and start-up extracted) the worst
+       start-up peak was 1.19 and the worst wake-up peak 1.27, both at ss_cold and −40 °C, and the
+       fault gave 2.56 to 4.18.
    * - W2
      - A power-down of milliseconds ends in the operating point in power-down, where su and the other
        floating nodes have settled elsewhere, but the wake rows started after 20 µs of power-down.
@@ -267,8 +268,8 @@ the operating point in power-down, which the benches did not start from at the t
        ``wake_peak`` take the worse of the two starts.
      - pd bench, rows ``wake``, ``wake_state``, ``wake_peak`` and ``wake_op_start`` at every corner
        and at −40, 27 and 85 °C.
-       In the sign-off run on commit b66c80d every start reached power-down, the worst wake-up took
-       5.3 µs and every settled output was within 0.00004 % of the working point.
+       In the sign-off run on commit d491abc every start reached power-down, the worst wake-up took
+       6.6 µs and every settled output was within 0.00003 % of the working point.
 
 Review of the start-up's bounded pull-down
 ------------------------------------------
@@ -298,4 +299,78 @@ codes other than 0 and 63 and fast supply steps in operation were not run.
      - None. The doubled tail and the keep-alive copies are what make the release fast. The
        quiescent row, which holds the whole budget, stays far inside its limit.
      - iq bench, row ``quiescent``.
-       20.3 µA at tt in the sign-off run on commit b66c80d, against 20.0 µA before the change.
+       20.3 µA at tt in the sign-off run on commit d491abc, against 20.0 µA before the change.
+
+Review of the drawn distribution and start-up
+---------------------------------------------
+
+The distribution and the start-up were read as drawn, against their schematics and the plan, and
+every row of the macro was run with both blocks extracted (capacitance only) beside the extracted
+core. The cases below came from the block sign-offs, from single benches of the macro at tt, ss_cold
+and ff_hot while the blocks were drawn, and from the whole sign-off run on commit d491abc. The
+extracted blocks' wiring resistance, a seeded mismatch run of either block alone and supply steps in
+operation were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Every corner: with the start-up extracted, two macro benches read a start-up transistor by its
+       schematic name, which Magic's netlist does not keep. ngspice stopped, the sign-off voided the
+       whole run, and the rows startup, startup_peak, pd_output, pd_dc_current and pd_hold_leak and the
+       faults ``pulldown_width_slip`` and ``idle_hold_on_a`` read nothing.
+     - blocks the sign-off
+     - The macro benches read nets and outputs only. The off pull-up's leakage is read on the drawn
+       start-up alone, where the startup_block bench takes the whole current that the released
+       start-up draws from vgp (``doc/notes/startup-layout-device-probes.md``).
+     - row ``startup_hold_leak`` of the start-up's configuration, at most 1 nA.
+       0.0039 nA at ff_hot and 85 °C in the start-up's run on commit d491abc, and both faults caught
+       in the macro's run on the same commit.
+   * - L2
+     - ss_cold: the distribution's first drawing split each cascode into fingers of w = 6.25 µm, and
+       the macro's compliance rose from 0.189 % to 0.195 % against its 0.2 % limit, because the kit's
+       model gives the narrow fingers less headroom at vdd − 0.4 V.
+     - real risk to compliance
+     - The cascodes are drawn with their gates along the row, 25 µm fingers as in the schematic
+       (``doc/notes/distribution-layout-cascodes.md``).
+     - row ``compliance`` (compliance bench). 0.191 % at ss_cold in the sign-off run on commit
+       d491abc.
+   * - L3
+     - Every corner: supply rejection falls by 20 dB a decade from about 1 kHz and is below 0 dB
+       between about 300 kHz and 1.5 MHz, so a ripple on vdd there moves the outputs by a larger
+       share than it moves vdd.
+     - minor, for the radio's supply plan
+     - None in the circuit. The datasheet gives the rejection curve and advises filtering vdd for
+       megref where the radio's supply carries ripple in that band.
+     - psrr bench, datasheet figure and table. The worst case at 1 MHz was −4.4 dB at ss_cold in the
+       sign-off run on commit d491abc.
+   * - L4
+     - ss_cold, −40 °C, 1.62 V: the sources rise steeply over the first tens of millivolts above
+       1.62 V, about 1.8 %/V at the bottom of the range against a secant of 0.36 %/V, and the line
+       row judges only the secant over 1.62 to 1.98 V (``doc/notes/bench-psrr-line.md``).
+     - real risk, uncovered
+     - A row of the project's own holds the local slope, read as the worst output's change for a
+       1 kHz signal on vdd, to the line row's 2 %/V.
+     - row ``line_1khz`` (psrr bench). 1.88 %/V at ss_cold in the sign-off run on commit d491abc.
+   * - L5
+     - The start-up's pnp tie ring, drawn with the core's ring code around a column of four: its
+       corner contacts came within 0.16 µm of each other, and both halves of DRC reported licon.2
+       (8 errors in KLayout, 12 in Magic).
+     - blocks the sign-off
+     - The ring's top and bottom contact boxes stop inside the column
+       (``doc/notes/startup-layout-ring-cuts.md``).
+     - DRC of the start-up's configuration. No violation in the start-up's run on commit d491abc.
+   * - L6
+     - The accuracy row's worst case rose from 2.63 % (tt, sample 8) to 3.01 % (ss_cold, sample 20)
+       with the two blocks drawn. The kit draws each sample's mismatch device by device in netlist
+       order, and the extracted blocks list their devices in another order, so the samples are other
+       circuits than before.
+     - minor
+     - None here. The accuracy budget, block by block, is the work of its own issue.
+     - row ``accuracy`` (accuracy bench), 30 samples a corner, within its 5 % limit.

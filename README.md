@@ -25,61 +25,80 @@ mirrors distribute the result. Production picks the trim code from one reading o
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
 | Output at code 32, typical (func_typical) | ≤ 5 % | 0.04 % | tt |
-| Output after trim, corner's own temperature and supply (func_corners) | ≤ 5 % | 1.25 % | ss_cold |
-| Output after trim over −40 to 85 °C, 1.62 to 1.98 V, 0.4 V to vdd − 0.4 V, 30 samples (accuracy) | ≤ 5 % | 2.63 % | tt, sample 8 |
+| Output after trim, corner's own temperature and supply (func_corners) | ≤ 5 % | 1.27 % | ss_cold |
+| Output after trim over −40 to 85 °C, 1.62 to 1.98 V, 0.4 V to vdd − 0.4 V, 30 samples (accuracy) | ≤ 5 % | 3.01 % | ss_cold, sample 20 |
 | Smallest trim step (trim_step_min) | ≥ 0.4 % | 0.746 % | ss_cold |
-| Largest trim step (trim_step_max) | ≤ 1.6 % | 1.392 % | ss_cold |
+| Largest trim step (trim_step_max) | ≤ 1.6 % | 1.391 % | ss_cold |
 | Trim range up (trim_range_up) | ≥ 15 % | 43.0 % | ss_cold |
 | Trim range down (trim_range_down) | ≥ 15 % | 23.7 % | ss_cold |
-| Box TC after trim (tc, stretch tc_stretch ≤ 150) | ≤ 300 ppm/°C | 42.5 ppm/°C | tt |
-| Line sensitivity (line) | ≤ 2 %/V | 0.36 %/V | ss_cold, −40 °C |
-| Output-to-output mismatch σ (match) | ≤ 1 % | 0.44 % | ss_cold |
-| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 12.1 µs | ss_cold, −40 °C |
+| Box TC after trim (tc, stretch tc_stretch ≤ 150) | ≤ 300 ppm/°C | 42.3 ppm/°C | tt |
+| Line sensitivity (line) | ≤ 2 %/V | 0.38 %/V | ss_cold, −40 °C |
+| Output-to-output mismatch σ (match) | ≤ 1 % | 0.43 % | ff_hot |
+| Start-up to 1 % after a 10 µs ramp (startup) | ≤ 20 µs | 12.4 µs | ss_cold, −40 °C |
 | OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45° | 61.8° | ff_hot, −40 °C, code 0 |
 | Quiescent current (quiescent) | ≤ 60 µA | 20.3 µA | tt |
-| Model against transistors over −40 to 85 °C after trim (model) | ≤ 2 % | 0.13 % | ff_hot, −40 °C, isnk0 |
+| Model against transistors over −40 to 85 °C after trim (model) | ≤ 2 % | 0.13 % | ff_hot |
 | Decoder testbench failures over every code and transition (logic_bench) | 0 | 0 | RTL in Icarus |
 | Decoder outputs unknown once the inputs are driven (logic_reset) | 0 | 0 | RTL in Icarus |
 | Routing DRC and antenna violations of the decoder (flow_violations) | 0 | 0 | |
 | Decoder setup slack with a 5 % derate (flow_setup) | ≥ 0 ns | 13.835 ns | slow (ss, −40 °C, 1.60 V) |
 | Decoder hold slack with a 5 % derate (flow_hold) | ≥ 0 ns | 0.493 ns | fast (ff, 100 °C, 1.95 V) |
-| Output change over 0.4 V to vdd − 0.4 V at code 32, a row of the project's own (compliance) | ≤ 0.2 % | 0.189 % | ss_cold |
+| Output change over 0.4 V to vdd − 0.4 V at code 32, a row of the project's own (compliance) | ≤ 0.2 % | 0.191 % | ss_cold |
 
-The power-down and peak rows are the project's own. Each runs at every corner and at −40, 27 and 85 °C
+The power-down, peak and supply rows are the project's own. Each runs at every corner and at −40, 27 and 85 °C
 unless it says otherwise.
 
 | Row | Limit | Result | Worst case |
 |---|---|---|---|
 | Supply current in power-down, codes 0 and 63 (pd_current) | ≤ 1 µA | 0.023 µA | ff_hot, 85 °C |
-| The same at tt and 27 °C (pd_current_typical) | ≤ 0.1 µA | 0.0015 µA | tt |
-| Output current in power-down at 0.4 V and vdd − 0.4 V (pd_output) | ≤ 0.1 µA | 83 pA | ff_hot, 85 °C |
+| The same at tt and 27 °C (pd_current_typical) | ≤ 0.1 µA | 0.0018 µA | tt |
+| Output current in power-down at 0.4 V and vdd − 0.4 V (pd_output) | ≤ 0.1 µA | 86 pA | ff_hot, 85 °C |
 | Supply current at the operating point in power-down (pd_dc_current) | ≤ 1 µA | 0.022 µA | ff_hot, 85 °C |
-| pd rising to every output below 0.1 µA (pd_entry) | ≤ 5 µs | 0.35 µs | ss_cold, 85 °C |
-| pd falling to every output within 1 %, after 20 µs of power-down and from the operating point in power-down (wake) | ≤ 20 µs | 5.3 µs | ss_cold, −40 °C |
-| Settled output after wake-up against the operating point (wake_state) | ≤ 1 % | 0.00004 % | ss_cold, 85 °C |
-| Largest output during wake-up against its settled value, both starts (wake_peak) | ≤ 2 | 1.37 | ss_cold, −40 °C |
-| Largest output during start-up from the 10 µs ramp against its settled value (startup_peak) | ≤ 2 | 1.25 | ss_cold, −40 °C |
-| Off vgp pull-up's leakage in operation (pd_hold_leak) | ≤ 1 nA | 1.0 pA | ss_cold, 85 °C |
-| 200 ns and 2 µs pd pulses, pd held through the ramp, t99 (pd_modes_t99) | ≤ 20 µs | 5.4 µs | ss_cold |
+| pd rising to every output below 0.1 µA (pd_entry) | ≤ 5 µs | 0.44 µs | ss_cold, −40 °C |
+| pd falling to every output within 1 %, after 20 µs of power-down and from the operating point in power-down (wake) | ≤ 20 µs | 6.6 µs | ss_cold, 85 °C |
+| Settled output after wake-up against the operating point (wake_state) | ≤ 1 % | 0.00003 % | ss_cold, −40 °C |
+| Largest output during wake-up against its settled value, both starts (wake_peak) | ≤ 2 | 1.27 | ss_cold, −40 °C |
+| Largest output during start-up from the 10 µs ramp against its settled value (startup_peak) | ≤ 2 | 1.19 | ss_cold, −40 °C |
+| Current that the released start-up draws from vgp, off pull-up and pull-down together, on the drawn start-up alone (startup_hold_leak) | ≤ 1 nA | 0.0039 nA | ff_hot, 85 °C |
+| 200 ns and 2 µs pd pulses, pd held through the ramp, t99 (pd_modes_t99) | ≤ 20 µs | 6.6 µs | ss_cold |
+| Worst output's change for a 1 kHz signal on vdd, code 32, each corner at its own temperature (line_1khz) | ≤ 2 %/V | 1.88 %/V | ss_cold |
 
-Every analog figure above is from the macro with its core drawn and extracted (capacitance only) and
-every other block from its schematic. The model row compares the Verilog-A model with that same
-circuit. The decoder rows come from its RTL in Icarus and from its routed layout. Every figure comes
-from one sign-off run, `signoff run signoff/megref.toml` on commit b66c80d, made in a working
-checkout outside CI, which ended in SIGNOFF PASS after 28 min on 8 cores (other simulations shared
-the machine for its first ten minutes). It also planted the five faults of that configuration and
-caught each of them (see below).
+Every analog figure above is from the macro with its core, distribution and start-up drawn and
+extracted (capacitance only), and the trim network and the decoder from their schematics. The model
+row compares the Verilog-A model with that same circuit. The decoder rows come from its RTL in
+Icarus and from its routed layout. Every figure comes from one sign-off run, `signoff run
+signoff/megref.toml` on commit d491abc, made in a working checkout outside CI, which ended in
+SIGNOFF PASS after 73 min with three workers while other simulations shared the machine's 8 cores.
+It also planted the five faults of that configuration and caught each of them (see below). The row
+startup_hold_leak comes from the start-up's own run, below.
 
-The drawn core has a sign-off of its own, `signoff run signoff/megref_core.toml` on the same commit,
-which ended in SIGNOFF PASS:
+The accuracy row's worst case rose from 2.63 % (tt, sample 8) with the distribution and start-up
+from their schematics to 3.01 % (ss_cold, sample 20) with them drawn. The kit draws each sample's
+mismatch device by device in netlist order, and the extracted blocks list their devices under other
+names and in another order, so the thirty samples of each corner are other circuits than before. The
+spread of the outputs against each other (match) stayed at 0.43 to 0.44 %.
 
-| Item | Limit | Result |
-|---|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation | none |
-| LVS against the schematic | match | 28 devices and 11 ports match |
-| Phase margin of the extracted core at codes 0, 32 and 63, −40, 27 and 85 °C (core_pm) | ≥ 45° | 61.8° (ff_hot, −40 °C, code 0) |
-| Planted layout fault (one Q7 emitter left off e7) | caught | caught by LVS |
-| Area, wiring capacitance | | 5,664 µm², 407 fF |
+Each drawn block has a sign-off of its own, on the same commit, and each ended in SIGNOFF PASS. Their
+limits, apart from the core's locked file, are the project's own.
+
+| Item | Limit | Core (megref_core) | Distribution | Start-up |
+|---|---|---|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation | none | none | none |
+| LVS against the schematic | match | 28 devices, 11 ports | 81 devices, 10 ports | 81 devices, 8 ports |
+| Area | | 5,664 µm² | 18,541 µm² | 6,737 µm² |
+| Wiring capacitance | | 407 fF | 1,893 fF | 282 fF |
+
+| Configuration | Row | Limit | Result | Worst case |
+|---|---|---|---|---|
+| megref_core | Phase margin of the extracted core at codes 0, 32 and 63, −40, 27 and 85 °C (core_pm) | ≥ 45° | 61.8° | ff_hot, −40 °C, code 0 |
+| megref_core | Planted layout fault, one Q7 emitter left off e7 (q7_emitter_open) | caught | caught by LVS | |
+| distribution | Each output against five times an ideal 2 µA reference into ref, every output at 0.4 V and at vdd − 0.4 V, −40, 27 and 85 °C (distribution_ratio) | ≤ 1 % | 0.36 % | ss_cold, −40 °C, the sinks at vdd − 0.4 V |
+| startup | Worst margin of the extracted start-up, −40, 27 and 85 °C (startup_block) | ≥ 1 | 1.71 | ss_cold, −40 °C, the pull-down |
+| startup | Current that the released start-up draws from vgp (startup_hold_leak) | ≤ 1 nA | 0.0039 nA | ff_hot, 85 °C |
+
+The runs were `signoff run signoff/megref_core.toml`, `signoff/distribution.toml` and
+`signoff/startup.toml`, each with three workers. The distribution and start-up rows and their
+benches are described under Layout.
 
 
 ### Planted faults
@@ -87,18 +106,17 @@ which ended in SIGNOFF PASS:
 Each fault is a patch that the sign-off applies to a copy of the project. Its first lines say that
 it is a deliberate test bug.
 
-| Fault | Slip | Caught by | In run b66c80d |
+| Fault | Slip | Caught by | In run d491abc |
 |---|---|---|---|
 | `q7_unit_as_dummy` | one Q7 unit wired as a second dummy in both the schematic and the drawing, so the array is 1:6 and LVS still matches | model | 5.25 % at ff_hot (at most 2 %) |
 | `source_unit_pasted` | the sixth unit of source 1 pasted with the drain net of source 0, in the schematic and the drawing alike, so LVS still matches | func_typical | 16.6 % at tt (at most 5 %) |
 | `trim_reversed` | the decoder asserts sel[63 − trim] | logic_bench | 1,983 failures |
 | `idle_hold_on_a` | the start-up's idle hold on node a instead of idle, in both the schematic and the drawing | pd_dc_current | 84.6 µA at ff_hot, 27 °C, 8 of 9 points over (at most 1 µA) |
-| `pulldown_width_slip` | the bias copy under the start-up's vgp pull-down typed w=60 instead of w=6, and drawn with twenty 3 µm fingers instead of two | startup_peak | 3.40 at ss_cold, −40 °C, all 9 points over (at most 2) |
+| `pulldown_width_slip` | the bias copy under the start-up's vgp pull-down typed w=60 instead of w=6, and drawn with twenty 3 µm fingers instead of two | startup_peak | 4.18 at ss_cold, −40 °C, all 9 points over (at most 2) |
 | `q7_emitter_open` (core's configuration) | one Q7 emitter left off e7 in the drawing only | LVS | mismatch |
 
-The patches are in `tests/cases/faults/`. In run b66c80d the two start-up patches changed the
-schematic only. Now that the start-up is drawn, each makes the same change in the drawing, so that
-LVS still matches and the row sees the slip.
+The patches are in `tests/cases/faults/`. Each patch that touches a drawn block makes the same change
+in its schematic and its drawing, so that LVS still matches and only the row can see the slip.
 
 ## Start-up
 
@@ -112,8 +130,8 @@ the pull-down stops soon after the crossing. In a transient deck made from the p
 ff_hot and −40 °C, code 63, schematic core, on commit a7133d0, the pull-down carried 2.5 µA while
 engaged, stopped about 50 ns after the crossing and took 0.11 pC from vgp after release, against the
 plan's estimate of 0.46 pC that would double the core current. In the sign-off run on
-commit b66c80d (core extracted) no output rose above 1.25 times its settled value at start-up or 1.37
-times at wake-up. The cause of the earlier overshoot, of up to 11 times, and the two attempts that
+commit d491abc (core, distribution and start-up extracted) no output rose above 1.19 times its
+settled value at start-up or 1.27 times at wake-up. The cause of the earlier overshoot, of up to 11 times, and the two attempts that
 removed it are in `doc/notes/startup-overshoot.md`.
 
 ## Power-down
@@ -241,15 +259,9 @@ res_high_po, each 129.25 µm long, and the schematic lists them bar by bar (see
 `doc/notes/distribution-resistor-bars.md`). ref, vbpc, pd and pdb leave on the west edge and the four
 outputs on the east edge, all on metal 2.
 
-The drawn distribution has a sign-off of its own, `signoff run signoff/distribution.toml` on commit
-3eee6bc, which ended in SIGNOFF PASS. Its limits (`signoff/distribution.limits.toml`) are the project's own.
-
-| Item | Limit | Result |
-|---|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation | none |
-| LVS against the schematic | match | 81 devices and 10 ports match |
-| Each output against five times an ideal 2 µA reference into ref, every output at 0.4 V and at vdd − 0.4 V, −40, 27 and 85 °C (distribution_ratio) | ≤ 1 % | 0.36 % (ss_cold, −40 °C, the sinks at vdd − 0.4 V) |
-| Area, wiring capacitance | | 18,541 µm², 1,893 fF |
+The drawn distribution's own sign-off runs the distribution bench on the extracted block alone. An
+ideal 2 µA source feeds ref, and each output is held at 0.4 V and at vdd − 0.4 V in turn. Its result
+is in the Results section.
 
 ![startup layout](doc/startup_layout.png)
 
@@ -268,20 +280,11 @@ tt and 27 °C. The schematic holds the same 48 segments. a, su, vgp, vbpc and pd
 west edge, pdb on met2 at the east edge toward the distribution, and vdd and vss on their met1
 rails. `make layout` writes `build/gds/startup.gds` beside the core's.
 
-The drawn start-up has a sign-off of its own, `signoff run signoff/startup.toml` on commit 4a4f20f, which
-ended in SIGNOFF PASS. Its limits (`signoff/startup.limits.toml`) are the project's own.
-
-| Item | Limit | Result |
-|---|---|---|
-| DRC, the kit's KLayout deck and Magic's full rules | no violation | none |
-| LVS against the schematic | match | 81 devices and 8 ports match |
-| Worst margin of the extracted start-up, −40, 27 and 85 °C (startup_block) | ≥ 1 | 1.71 (ss_cold, −40 °C, the pull-down) |
-| Area, wiring capacitance | | 6,737 µm², 282 fF |
-
-The startup_block bench simulates the extracted start-up alone. A 0.64 µA source feeds su as the
+The drawn start-up's own sign-off (results in the Results section) runs the startup_block bench,
+which simulates the extracted start-up alone. A 0.64 µA source feeds su as the
 core's sense copy does at release, a source holds node a 30 mV below or above su, and vgp and vbpc
 are held at vdd − 0.65 V and vdd − 0.8 V. The margin is the worst of its three currents, each over
-its bound:
+its bound, here from the start-up's run on commit d491abc:
 
 | Figure | Bound | Worst |
 |---|---|---|
@@ -346,14 +349,14 @@ The model bench fits the parameters at the corner that it runs at, trims the tra
 production does, and compares the model with it from −40 to 85 °C at 1.8 V with the outputs at 0.9 V,
 and at −40, 27 and 85 °C with the outputs at 0.4 V and vdd − 0.4 V. It writes the fit to
 `model_params.json` and `model_params.spice` and both currents to `sweep.csv` in its run folder. Its
-figures in the sign-off run on commit b66c80d, model against the transistor circuit with the core
-extracted, are:
+figures in the sign-off run on commit d491abc, model against the transistor circuit with the core,
+distribution and start-up extracted, are:
 
 | Corner | Code | Worst output, −40 to 85 °C (err_max_pct) | Outputs at 0.4 V and vdd − 0.4 V (err_compliance_pct) | Supply current less the sourced outputs (quiescent_err_pct) |
 |---|---|---|---|---|
 | tt | 32 | 0.10 % | 0.11 % | 0.18 % |
-| ss_cold | 43 | 0.06 % | 0.07 % | 0.23 % |
-| ff_hot | 16 | 0.13 % | 0.14 % | 0.16 % |
+| ss_cold | 43 | 0.05 % | 0.07 % | 0.23 % |
+| ff_hot | 16 | 0.13 % | 0.14 % | 0.15 % |
 
 ## Trim decoder
 
@@ -368,7 +371,7 @@ at every step, and applies every single-bit change and every full-word change fr
 each change it checks that only the right select is asserted and that the current is that code's.
 
 The flow bench (`make flow`) takes the decoder through the stock OpenROAD flow for sky130hd with
-`flow/config.mk`, on two cores (68 s in the sign-off run on commit b66c80d). Its work folders go under `build/flow`, or under the
+`flow/config.mk`, on two cores (77 s in the sign-off run on commit d491abc). Its work folders go under `build/flow`, or under the
 run folder when signoff runs it. The flow times and repairs both corners in one session:
 
 | Constraint | Value |

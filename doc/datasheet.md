@@ -107,45 +107,50 @@ or from the Verilog-A model. The run column names the sign-off run that made it.
 <!-- BEGIN characteristics: written by tools/plot_datasheet.py; edit the script, not this block -->
 | Characteristic | Limit | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Output at code 32, 27 °C, 1.8 V, error against 10 µA (func_typical) | ≤ 5 | 0.03782 | 0.03782 | 0.03782 | % | extracted core | A |
-| Output after trim at each corner's own temperature and supply, error against 10 µA (func_corners) | ≤ 5 | 0.146 | 0.146 | 1.251 | % | extracted core | A |
-| Output after trim over −40 to 85 °C, 1.62 to 1.98 V and 0.4 V to vdd − 0.4 V, 30 mismatch samples a corner, error against 10 µA (accuracy) | ≤ 5 | 0.6076 | 1.447 | 2.627 | % | extracted core | A |
-| Smallest trim step (trim_step_min) | ≥ 0.4 | 0.746 | 0.7485 | 0.75 | % | extracted core | A |
-| Largest trim step (trim_step_max) | ≤ 1.6 | 1.384 | 1.387 | 1.392 | % | extracted core | A |
-| Trim range above code 32 (trim_range_up) | ≥ 15 | 42.96 | 43.02 | 43.02 | % | extracted core | A |
-| Trim range below code 32 (trim_range_down) | ≥ 15 | 23.68 | 23.74 | 23.77 | % | extracted core | A |
-| Temperature coefficient after trim, box method, −40 to 85 °C (tc) | ≤ 300 | 42.49 | 42.49 | 42.49 | ppm/°C | extracted core | A |
-| Temperature coefficient after trim, stretch goal (tc_stretch) | ≤ 150 (stretch) | 42.49 | 42.49 | 42.49 | ppm/°C | extracted core | A |
-| Line sensitivity, 1.62 to 1.98 V (line) | ≤ 2 | 0.04275 | 0.07482 | 0.3575 | %/V | extracted core | A |
-| Output-to-output mismatch σ after trim, 30 samples a corner (match) | σ ≤ 1 | 0.4401 | 0.4401 | 0.4407 | % | extracted core | A |
-| Start-up to within 1 % after a 10 µs supply ramp, codes 0 and 63 (startup) | ≤ 20 | 11.03 | 11.45 | 12.12 | µs | extracted core | A |
-| OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45 | 61.75 | 68.49 | 73.72 | ° | extracted core | A |
-| Quiescent current, outputs excluded (quiescent) | ≤ 60 | 20.29 | 20.29 | 20.29 | µA | extracted core | A |
-| Verilog-A model against transistors, −40 to 85 °C (model) | ≤ 2 | 0.0557 | 0.1003 | 0.129 | % | model against transistors (extracted core) | A |
+| Output at code 32, 27 °C, 1.8 V, error against 10 µA (func_typical) | ≤ 5 | 0.03891 | 0.03891 | 0.03891 | % | extracted core, distribution and start-up | A |
+| Output after trim at each corner's own temperature and supply, error against 10 µA (func_corners) | ≤ 5 | 0.1467 | 0.1467 | 1.265 | % | extracted core, distribution and start-up | A |
+| Output after trim over −40 to 85 °C, 1.62 to 1.98 V and 0.4 V to vdd − 0.4 V, 30 mismatch samples a corner, error against 10 µA (accuracy) | ≤ 5 | 0.6 | 1.445 | 3.007 | % | extracted core, distribution and start-up | A |
+| Smallest trim step (trim_step_min) | ≥ 0.4 | 0.7459 | 0.7485 | 0.75 | % | extracted core, distribution and start-up | A |
+| Largest trim step (trim_step_max) | ≤ 1.6 | 1.385 | 1.387 | 1.391 | % | extracted core, distribution and start-up | A |
+| Trim range above code 32 (trim_range_up) | ≥ 15 | 42.95 | 43.01 | 43.01 | % | extracted core, distribution and start-up | A |
+| Trim range below code 32 (trim_range_down) | ≥ 15 | 23.68 | 23.74 | 23.77 | % | extracted core, distribution and start-up | A |
+| Temperature coefficient after trim, box method, −40 to 85 °C (tc) | ≤ 300 | 42.32 | 42.32 | 42.32 | ppm/°C | extracted core, distribution and start-up | A |
+| Temperature coefficient after trim, stretch goal (tc_stretch) | ≤ 150 (stretch) | 42.32 | 42.32 | 42.32 | ppm/°C | extracted core, distribution and start-up | A |
+| Line sensitivity, 1.62 to 1.98 V (line) | ≤ 2 | 0.03577 | 0.06777 | 0.3765 | %/V | extracted core, distribution and start-up | A |
+| Output-to-output mismatch σ after trim, 30 samples a corner (match) | σ ≤ 1 | 0.4279 | 0.4309 | 0.4339 | % | extracted core, distribution and start-up | A |
+| Start-up to within 1 % after a 10 µs supply ramp, codes 0 and 63 (startup) | ≤ 20 | 11.05 | 11.47 | 12.37 | µs | extracted core, distribution and start-up | A |
+| OTA loop phase margin, codes 0, 32 and 63 (loop_pm) | ≥ 45 | 61.84 | 68.55 | 73.76 | ° | extracted core, distribution and start-up | A |
+| Quiescent current, outputs excluded (quiescent) | ≤ 60 | 20.29 | 20.29 | 20.29 | µA | extracted core, distribution and start-up | A |
+| Verilog-A model against transistors, −40 to 85 °C (model) | ≤ 2 | 0.0549 | 0.0988 | 0.1274 | % | model against transistors (extracted core, distribution and start-up) | A |
 | Decoder self-checking bench, failures over every code (logic_bench) | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | A |
 | Decoder outputs unknown after reset (logic_reset) | ≤ 0 | 0 | 0 | 0 |  | RTL in Icarus | A |
 | Decoder routing and DRC violations (flow_violations) | ≤ 0 | 0 | 0 | 0 |  | routed layout | A |
 | Decoder worst setup slack, slow and fast corners, 5 % derate (flow_setup) | ≥ 0 | 13.84 | 13.84 | 13.84 | ns | routed layout | A |
 | Decoder worst hold slack, slow and fast corners, 5 % derate (flow_hold) | ≥ 0 | 0.493 | 0.493 | 0.493 | ns | routed layout | A |
 | Phase margin of the drawn core alone, codes 0, 32 and 63 (core_pm) | ≥ 45 | 61.75 | 70.29 | 79.13 | ° | extracted core | B |
-| Final output after the supply ramp against the working operating point (startup_state) | ≤ 1 | 2.1·10⁻⁵ | 3.4·10⁻⁵ | 3.7·10⁻⁵ | % | extracted core | A |
-| Largest output during start-up from a 10 µs supply ramp, against its settled value, codes 0 and 63 (startup_peak) | ≤ 2 | 1.087 | 1.14 | 1.249 | ratio | extracted core | A |
-| Start-up release margin, node a above the sense pnp (startup_margin) | ≥ 20 | 32.82 | 50.01 | 65.26 | mV | extracted core | A |
-| Output change over 0.4 V to vdd − 0.4 V from its mid-rail value, code 32 (compliance) | ≤ 0.2 | 0.09373 | 0.09373 | 0.1889 | % | extracted core | A |
-| Supply current in power-down, codes 0 and 63, mean over 15 to 20 µs after pd rises (pd_current) | ≤ 1 | 0.001207 | 0.001539 | 0.02308 | µA | extracted core | A |
-| Supply current in power-down at tt and 27 °C, codes 0 and 63 (pd_current_typical) | ≤ 0.1 | 0.001539 | 0.001539 | 0.001539 | µA | extracted core | A |
-| Output current in power-down, outputs at 0.4 V and vdd − 0.4 V (pd_output) | ≤ 0.1 | 2.2·10⁻⁶ | 3.7·10⁻⁶ | 8.3·10⁻⁵ | µA | extracted core | A |
-| Supply current in power-down once every node has settled, outputs at 0.4 V and vdd − 0.4 V (pd_dc_current) | ≤ 1 | 0.0005401 | 0.000833 | 0.02211 | µA | extracted core | A |
-| Power-down entry, pd rising until every output is below 0.1 µA (pd_entry) | ≤ 5 | 0.1621 | 0.2241 | 0.3503 | µs | extracted core | A |
-| Wake-up, pd falling after 20 µs of power-down until every output is within 1 % of its settled value (wake) | ≤ 20 | 3.223 | 4.082 | 5.26 | µs | extracted core | A |
-| Settled output after wake-up against the working operating point (wake_state) | ≤ 1 | 2.1·10⁻⁵ | 3.4·10⁻⁵ | 3.7·10⁻⁵ | % | extracted core | A |
-| Largest output during wake-up, after 20 µs of power-down and from the operating point in power-down, against its settled value, codes 0 and 63 (wake_peak) | ≤ 2 | 1.033 | 1.124 | 1.37 | ratio | extracted core | A |
-| the wake from the operating point in power-down starts there: pd is high, engage is below 0.1 V, vgp is within 0.1 V of VDD and every output carries less than 0.1 uA until pd falls, codes 0 and 63 (wake_op_start) | ≥ 1 | 1 | 1 | 1 |  | extracted core | A |
-| Leakage of the off vgp pull-up in operation, code 32 (pd_hold_leak) | ≤ 1 | 0.0005719 | 0.0006349 | 0.001041 | nA | extracted core | A |
-| Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0 (pd_modes_t99) | ≤ 20 | 3.388 | 4.182 | 5.356 | µs | extracted core | A |
+| Each output against five times an ideal 2 µA reference, outputs at 0.4 V and vdd − 0.4 V, drawn distribution alone (distribution_ratio) | ≤ 1 | 0.09347 | 0.1634 | 0.3618 | % | extracted distribution | C |
+| Worst margin of the drawn start-up alone: pull-down engaged, current once released, pull-up in power-down, each over its bound (startup_block) | ≥ 1 | 1.714 | 2.251 | 2.826 |  | extracted start-up | D |
+| Current that the released start-up draws from vgp, off pull-up and pull-down together, drawn start-up alone (startup_hold_leak) | ≤ 1 | 0.0003202 | 0.0005868 | 0.003925 | nA | extracted start-up | D |
+| Final output after the supply ramp against the working operating point (startup_state) | ≤ 1 | 9.5·10⁻⁶ | 9.5·10⁻⁶ | 3.2·10⁻⁵ | % | extracted core, distribution and start-up | A |
+| Largest output during start-up from a 10 µs supply ramp, against its settled value, codes 0 and 63 (startup_peak) | ≤ 2 | 1.067 | 1.108 | 1.189 | ratio | extracted core, distribution and start-up | A |
+| Start-up release margin, node a above the sense pnp (startup_margin) | ≥ 20 | 32.82 | 50.01 | 65.26 | mV | extracted core, distribution and start-up | A |
+| Output change over 0.4 V to vdd − 0.4 V from its mid-rail value, code 32 (compliance) | ≤ 0.2 | 0.09396 | 0.09396 | 0.1906 | % | extracted core, distribution and start-up | A |
+| Supply current in power-down, codes 0 and 63, mean over 15 to 20 µs after pd rises (pd_current) | ≤ 1 | 0.001461 | 0.001834 | 0.02338 | µA | extracted core, distribution and start-up | A |
+| Supply current in power-down at tt and 27 °C, codes 0 and 63 (pd_current_typical) | ≤ 0.1 | 0.001834 | 0.001834 | 0.001834 | µA | extracted core, distribution and start-up | A |
+| Output current in power-down, outputs at 0.4 V and vdd − 0.4 V (pd_output) | ≤ 0.1 | 4.2·10⁻⁶ | 5.1·10⁻⁶ | 8.6·10⁻⁵ | µA | extracted core, distribution and start-up | A |
+| Supply current in power-down once every node has settled, outputs at 0.4 V and vdd − 0.4 V (pd_dc_current) | ≤ 1 | 0.000547 | 0.0008413 | 0.02199 | µA | extracted core, distribution and start-up | A |
+| Power-down entry, pd rising until every output is below 0.1 µA (pd_entry) | ≤ 5 | 0.2289 | 0.3134 | 0.4371 | µs | extracted core, distribution and start-up | A |
+| Wake-up, pd falling after 20 µs of power-down until every output is within 1 % of its settled value (wake) | ≤ 20 | 3.619 | 4.81 | 6.579 | µs | extracted core, distribution and start-up | A |
+| Settled output after wake-up against the working operating point (wake_state) | ≤ 1 | 9.5·10⁻⁶ | 9.5·10⁻⁶ | 3.2·10⁻⁵ | % | extracted core, distribution and start-up | A |
+| Largest output during wake-up, after 20 µs of power-down and from the operating point in power-down, against its settled value, codes 0 and 63 (wake_peak) | ≤ 2 | 1.077 | 1.118 | 1.272 | ratio | extracted core, distribution and start-up | A |
+| the wake from the operating point in power-down starts there: pd is high, engage is below 0.1 V, vgp is within 0.1 V of VDD and every output carries less than 0.1 uA until pd falls, codes 0 and 63 (wake_op_start) | ≥ 1 | 1 | 1 | 1 |  | extracted core, distribution and start-up | A |
+| Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0 (pd_modes_t99) | ≤ 20 | 3.712 | 5.069 | 6.564 | µs | extracted core, distribution and start-up | A |
+| Line sensitivity at 1 kHz, vdd alone, code 32 (line_1khz) | ≤ 2 | 0.2594 | 0.302 | 1.879 | %/V | extracted core, distribution and start-up | A |
 
-Run A: signoff run signoff/megref.toml on commit b66c80d (`build/signoff/megref`).
-Run B: signoff run signoff/megref_core.toml on commit b66c80d (`build/signoff/megref_core`).
+Run A: signoff run signoff/megref.toml on commit d491abc (`build/runs/megref`).
+Run B: signoff run signoff/megref_core.toml on commit d491abc (`build/runs/megref_core`).
+Run C: signoff run signoff/distribution.toml on commit d491abc (`build/runs/distribution`).
+Run D: signoff run signoff/startup.toml on commit d491abc (`build/runs/startup`).
 <!-- END characteristics -->
 
 ### Peak output currents
@@ -165,24 +170,24 @@ The largest current and the largest ratio can come from different outputs or cod
 that megref feeds, and anything that its current sets, for the largest of the three peaks. Each
 figure in the table comes from the sign-off run named in its run column.
 
-The highest current is during wake-up at ff_hot and −40 °C, about 21 µA at code 63 against a settled
-16.4 µA (run A, extracted core), and the highest ratio, 1.37, is during wake-up from the power-down operating point at
-ss_cold and −40 °C (Figures 4 and 6).
+The highest current is during wake-up at ff_hot and −40 °C, about 20.4 µA at code 63 against a settled
+16.4 µA (run A, extracted core, distribution and start-up), and the highest ratio, 1.27, is during
+wake-up from the power-down operating point at ss_cold and −40 °C (Figures 4 and 6).
 
 <!-- BEGIN peaks: written by tools/plot_datasheet.py; edit the script, not this block -->
 | Corner | Temperature (°C) | Start-up (µA) | Start-up ratio | Wake after 20 µs in power-down (µA) | Ratio | Wake from the power-down operating point (µA) | Ratio | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | −40 | 17.39 | 1.223 | 18.17 | 1.277 | 18.6 | 1.308 | extracted core | A |
-| tt | 27 | 16.3 | 1.14 | 15.53 | 1.086 | 16.07 | 1.124 | extracted core | A |
-| tt | 85 | 15.83 | 1.113 | 14.7 | 1.033 | 14.87 | 1.045 | extracted core | A |
-| ss_cold | −40 | 15.82 | 1.249 | 17.04 | 1.346 | 17.35 | 1.37 | extracted core | A |
-| ss_cold | 27 | 14.42 | 1.133 | 14.12 | 1.109 | 14.56 | 1.144 | extracted core | A |
-| ss_cold | 85 | 13.76 | 1.087 | 13.15 | 1.039 | 13.44 | 1.062 | extracted core | A |
-| ff_hot | −40 | 19.66 | 1.2 | 20.15 | 1.229 | 20.69 | 1.262 | extracted core | A |
-| ff_hot | 27 | 19.31 | 1.17 | 17.75 | 1.075 | 18.06 | 1.094 | extracted core | A |
-| ff_hot | 85 | 18.67 | 1.135 | 16.92 | 1.029 | 17 | 1.033 | extracted core | A |
+| tt | −40 | 16.45 | 1.157 | 17.37 | 1.221 | 17.91 | 1.26 | extracted core, distribution and start-up | A |
+| tt | 27 | 15.83 | 1.108 | 15.48 | 1.083 | 15.98 | 1.118 | extracted core, distribution and start-up | A |
+| tt | 85 | 15.56 | 1.094 | 14.98 | 1.055 | 15.27 | 1.077 | extracted core, distribution and start-up | A |
+| ss_cold | −40 | 15.06 | 1.189 | 15.72 | 1.241 | 16.07 | 1.272 | extracted core, distribution and start-up | A |
+| ss_cold | 27 | 14.03 | 1.102 | 14.03 | 1.102 | 14.46 | 1.136 | extracted core, distribution and start-up | A |
+| ss_cold | 85 | 13.5 | 1.067 | 13.34 | 1.054 | 13.66 | 1.08 | extracted core, distribution and start-up | A |
+| ff_hot | −40 | 18.79 | 1.146 | 19.76 | 1.206 | 20.39 | 1.244 | extracted core, distribution and start-up | A |
+| ff_hot | 27 | 18.79 | 1.138 | 18 | 1.091 | 18.49 | 1.126 | extracted core, distribution and start-up | A |
+| ff_hot | 85 | 18.41 | 1.119 | 17.47 | 1.074 | 17.68 | 1.093 | extracted core, distribution and start-up | A |
 
-Run A: signoff run signoff/megref.toml on commit b66c80d (`build/signoff/megref`).
+Run A: signoff run signoff/megref.toml on commit d491abc (`build/runs/megref`).
 <!-- END peaks -->
 
 ### Noise and supply rejection
@@ -204,6 +209,13 @@ is held to the line row's 2 %/V by the row line_1khz. The specification sets no 
 limit, so no other figure here gates the sign-off.
 
 <!-- BEGIN noise: written by tools/plot_datasheet.py; edit the script, not this block -->
+| Corner | isrc0 at 10 Hz (pA/√Hz) | 1 kHz | 100 kHz | rms, 10 Hz to 1 MHz (%) | isnk0 at 10 Hz (pA/√Hz) | 1 kHz | 100 kHz | rms, 10 Hz to 1 MHz (%) | Rejection at 1 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 218.4 | 26.92 | 11.4 | 0.08615 | 216.8 | 26.72 | 11.26 | 0.08752 | 45.29 | 7.94 | −3.333 | extracted core, distribution and start-up | A |
+| ss_cold, 1.62 V, −40 °C | 207.4 | 25.31 | 9.508 | 0.07405 | 206.4 | 25.2 | 9.383 | 0.07539 | 29.26 | 9.655 | −4.43 | extracted core, distribution and start-up | A |
+| ff_hot, 1.98 V, 85 °C | 239 | 29.57 | 13.54 | 0.1005 | 237.2 | 29.35 | 13.4 | 0.102 | 47.01 | 7.375 | −2.508 | extracted core, distribution and start-up | A |
+
+Run A: signoff run signoff/megref.toml on commit d491abc (`build/runs/megref`).
 <!-- END noise -->
 
 ## Not characterised
@@ -219,29 +231,37 @@ The following are not characterised, and no figure above covers them:
 <!-- BEGIN figures: written by tools/plot_datasheet.py; edit the script, not this block -->
 ![Output against temperature](datasheet_temperature.png)
 
-*Figure 1. Trimmed output against temperature at the three corners, transistors (solid) and the Verilog-A model (dashed), every output. From the model bench in run A, model against transistors (extracted core).*
+*Figure 1. Trimmed output against temperature at the three corners, transistors (solid) and the Verilog-A model (dashed), every output. From the model bench in run A, model against transistors (extracted core, distribution and start-up).*
 
 ![Output against trim code](datasheet_trim.png)
 
-*Figure 2. Output against trim code at the three corners, every output, 27 °C at tt, −40 °C at ss_cold and 85 °C at ff_hot. From the trim bench in run A, extracted core.*
+*Figure 2. Output against trim code at the three corners, every output, 27 °C at tt, −40 °C at ss_cold and 85 °C at ff_hot. From the trim bench in run A, extracted core, distribution and start-up.*
 
 ![Output against output voltage](datasheet_compliance.png)
 
-*Figure 3. Change of each output with its own voltage at code 32, against its value at vdd/2. The compliance range runs from 0.4 V to the corner's vdd − 0.4 V (thin lines). From the compliance bench in run A, extracted core.*
+*Figure 3. Change of each output with its own voltage at code 32, against its value at vdd/2. The compliance range runs from 0.4 V to the corner's vdd − 0.4 V (thin lines). From the compliance bench in run A, extracted core, distribution and start-up.*
 
 ![Start-up](datasheet_startup.png)
 
-*Figure 4. Start-up from a 10 µs supply ramp at codes 0 (solid) and 63 (dashed), every output, each corner at its own temperature. The line at 20 µs is the specification's limit. From the startup bench in run A, extracted core.*
+*Figure 4. Start-up from a 10 µs supply ramp at codes 0 (solid) and 63 (dashed), every output, each corner at its own temperature. The line at 20 µs is the specification's limit. From the startup bench in run A, extracted core, distribution and start-up.*
 
 ![Loop gain and phase](datasheet_loop.png)
 
-*Figure 5. Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, each corner at its own temperature. The line at −135° marks the specification's 45° phase margin. From the loop bench in run A, extracted core.*
+*Figure 5. Gain and phase of the OTA loop, broken at the OTA output, at codes 0, 32 and 63, each corner at its own temperature. The line at −135° marks the specification's 45° phase margin. From the loop bench in run A, extracted core, distribution and start-up.*
 
 ![Wake-up](datasheet_wake.png)
 
-*Figure 6. Wake-up at codes 0 (solid) and 63 (dashed), every output, each corner at its own temperature, after 20 µs in power-down (middle) and from the operating point in power-down (bottom). pd is solid for the first and dotted for the second. The line at 20 µs is the wake row's limit. From the pd bench in run A, extracted core.*
+*Figure 6. Wake-up at codes 0 (solid) and 63 (dashed), every output, each corner at its own temperature, after 20 µs in power-down (middle) and from the operating point in power-down (bottom). pd is solid for the first and dotted for the second. The line at 20 µs is the wake row's limit. From the pd bench in run A, extracted core, distribution and start-up.*
 
-Run A: signoff run signoff/megref.toml on commit b66c80d (`build/signoff/megref`).
+![Output current noise](datasheet_noise.png)
+
+*Figure 7. Current noise density of isrc0 (solid) and isnk0 (dotted) at code 32, each corner at its own temperature. The kit's res_high_po model has thermal noise and no flicker noise, so the trim resistors' flicker noise is missing. From the noise bench in run A, extracted core, distribution and start-up.*
+
+![Supply rejection](datasheet_psrr.png)
+
+*Figure 8. Rejection of a signal on vdd by the worst output at code 32, with the loads' supply quiet, each corner at its own temperature. Rejection is −20 log10 of the relative output change over the relative supply change, so larger is better. Below the line at 0 dB the output changes by a larger share than the supply. From the psrr bench in run A, extracted core, distribution and start-up.*
+
+Run A: signoff run signoff/megref.toml on commit d491abc (`build/runs/megref`).
 <!-- END figures -->
 
 ![Layout of megref_core](megref_core_layout.png)
