@@ -69,3 +69,12 @@ a time beside it for its first 28 minutes. The new fault is the longest, because
 row's nine points one after another and each startup run takes about 50 to 70 s. The sign-off run on
 commit b66c80d, with other simulations on the machine for its first ten minutes, took 640 s for that
 fault alone.
+
+With the distribution and the start-up drawn and extracted, and their own configurations signed off
+beside the macro's and the core's, `.ci/run` on a clean clone of commit c32db6e with an empty HOME
+passed and took 3,432 s. The macro's spec check took 2,478 s and its five faults 854 s, the core's
+sign-off about 80 s, the distribution's and the start-up's about 15 s each, and the tests under a
+second. The run shared the machine with two other simulation jobs for its whole length, five to six
+cores of the eight, with the load average between 10 and 12.6, so it does not show whether an
+unloaded run stays within the 30 minutes that CI aims for. An unloaded run on this commit was not
+made.
