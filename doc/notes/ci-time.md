@@ -78,3 +78,9 @@ second. The run shared the machine with two other simulation jobs for its whole 
 cores of the eight, with the load average between 10 and 12.6, so it does not show whether an
 unloaded run stays within the 30 minutes that CI aims for. An unloaded run on this commit was not
 made.
+
+A second `.ci/run` on a clean clone of commit ba04af1, whose change after c32db6e is in this note
+alone, passed and took 2,320 s. The macro's spec check took 1,562 s and its faults 715 s. One other
+simulation job held two cores throughout, and the load average was 9 to 10.5 during the spec check.
+It is still above the 30 minutes that CI aims for, and an unloaded run was not made. The faults are
+the longest part after the spec check, because each fault reruns its row's points one after another.
