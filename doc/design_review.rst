@@ -368,9 +368,8 @@ operation were not run.
      - DRC of the start-up's configuration. No violation in the start-up's run on commit d491abc.
    * - L6
      - The accuracy row's worst case rose from 2.63 % (tt, sample 8) to 3.01 % (ss_cold, sample 20)
-       with the two blocks drawn. The kit draws each sample's mismatch device by device in netlist
-       order, and the extracted blocks list their devices in another order, so the samples are other
-       circuits than before.
+       with the two blocks drawn. The likely cause, not tested, is that the extracted blocks list
+       their devices in another order, so that each sample draws other mismatch values.
      - minor
      - None here. The accuracy budget, block by block, is the work of its own issue.
      - row ``accuracy`` (accuracy bench), 30 samples a corner, within its 5 % limit.

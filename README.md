@@ -73,9 +73,9 @@ It also planted the five faults of that configuration and caught each of them (s
 startup_hold_leak comes from the start-up's own run, below.
 
 The accuracy row's worst case rose from 2.63 % (tt, sample 8) with the distribution and start-up
-from their schematics to 3.01 % (ss_cold, sample 20) with them drawn. The kit draws each sample's
-mismatch device by device in netlist order, and the extracted blocks list their devices under other
-names and in another order, so the thirty samples of each corner are other circuits than before. The
+from their schematics to 3.01 % (ss_cold, sample 20) with them drawn. The likely cause is that the
+extracted blocks list their devices under other names and in another order, so that each sample draws
+other mismatch values than before. This was not tested. The
 spread of the outputs against each other (match) stayed at 0.43 to 0.44 %.
 
 Each drawn block has a sign-off of its own, on the same commit, and each ended in SIGNOFF PASS. Their
