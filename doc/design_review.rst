@@ -373,3 +373,9 @@ operation were not run.
      - minor
      - None here. The accuracy budget, block by block, is the work of its own issue.
      - row ``accuracy`` (accuracy bench), 30 samples a corner, within its 5 % limit.
+   * - L7
+     - L3, L4 overclaim: rejection below 0 dB again from a few MHz; line_1khz reads code 32 only,
+       trimmed parts exceed 2 %/V at ss_cold; model defaults fit tt only.
+     - minor, words
+     - Datasheet, README, model corrected.
+     - Figure 8; line row.

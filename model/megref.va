@@ -20,7 +20,9 @@ module megref(vdd, vss, trim0, trim1, trim2, trim3, trim4, trim5, pd, isrc0, isr
     parameter real vdd_on = 1.2;
     parameter real vdd_width = 0.05 from (0:inf);
 
-    // Defaults below are the typical corner's fit. Each corner's own come in a .model card.
+    // Defaults below are the typical corner's fit and do not track ss_cold or ff_hot. No card for
+    // another corner ships with the model: simulate every other corner with the card that the
+    // model bench fits and writes for it (model_params.spice in its run folder).
 
     // unit pnp, VEB at veb_current
     parameter real veb_ref = 0.6796;

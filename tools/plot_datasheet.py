@@ -67,7 +67,7 @@ CHARACTERISTICS = {
                     "codes 0 and 63",
     "wake_peak": "Largest output during wake-up, after 20 µs of power-down and from the operating point in "
                  "power-down, against its settled value, codes 0 and 63",
-    "line_1khz": "Line sensitivity at 1 kHz, vdd alone, code 32",
+    "line_1khz": "Worst output's change over 10 µA for a 1 kHz signal on vdd, at code 32",
 }
 
 # Columns of the peak table, as (bench, figure in its run.log, heading)

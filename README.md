@@ -61,7 +61,7 @@ unless it says otherwise.
 | Largest output during start-up from the 10 µs ramp against its settled value (startup_peak) | ≤ 2 | 1.19 | ss_cold, −40 °C |
 | Current that the released start-up draws from vgp, off pull-up and pull-down together, on the drawn start-up alone (startup_hold_leak) | ≤ 1 nA | 0.0039 nA | ff_hot, 85 °C |
 | 200 ns and 2 µs pd pulses, pd held through the ramp, t99 (pd_modes_t99) | ≤ 20 µs | 6.6 µs | ss_cold |
-| Worst output's change for a 1 kHz signal on vdd, code 32, each corner at its own temperature (line_1khz) | ≤ 2 %/V | 1.88 %/V | ss_cold |
+| Worst output's change over 10 µA for a 1 kHz signal on vdd, at code 32, each corner at its own temperature (line_1khz) | ≤ 2 %/V | 1.88 %/V | ss_cold |
 
 Every analog figure above is from the macro with its core, distribution and start-up drawn and
 extracted (capacitance only), and the trim network and the decoder from their schematics. The model
@@ -338,7 +338,10 @@ branch current plus an idle part.
 | `src0_gout` to `snk1_gout` | the same chain with every output from 0.4 to 1.4 V |
 | `supply_gain`, `supply_bend`, `supply_idle` | the supply currents of that chain and of `trim_network`, less the sourced outputs |
 
-Every block run sweeps −40 to 85 °C at 1.8 V. The defaults in `megref.va` are the typical corner's fit.
+Every block run sweeps −40 to 85 °C at 1.8 V. The defaults in `megref.va` are the typical corner's fit
+and do not track ss_cold or ff_hot. No card for another corner ships with the model: simulate every
+other corner with the card that the model bench fits and writes for it (`model_params.spice` in its
+run folder). The model figures below are each for its own corner's card.
 The model is static: it has no capacitance, noise or mismatch, no supply dependence above 1.2 V other
 than each output's headroom, and no start-up, since every current follows vdd through a smooth step
 at 1.2 V. The pd pin is a static gate on every output and on the supply current. With pd high they

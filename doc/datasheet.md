@@ -102,7 +102,11 @@ samples. The errors are magnitudes against 10 µA, so min is the best case's wor
 The source column tells whether a figure comes from the macro with its drawn blocks extracted
 (capacitance only) and every other block from its schematic ("extracted core, distribution and
 start-up", with the trim network and the decoder from their schematics), from the schematic alone,
-or from the Verilog-A model. The run column names the sign-off run that made it.
+or from the Verilog-A model. The run column names the sign-off run that made it. The model row is for
+each corner's own card, which the model bench fits from that corner's block runs and writes to
+`model_params.spice` in its run folder. The defaults in `megref.va` are the typical corner's fit and
+do not track ss_cold or ff_hot, so simulate every other corner with the card that the model bench
+writes for it.
 
 <!-- BEGIN characteristics: written by tools/plot_datasheet.py; edit the script, not this block -->
 | Characteristic | Limit | Min | Typ | Max | Unit | Source | Run |
@@ -145,7 +149,7 @@ or from the Verilog-A model. The run column names the sign-off run that made it.
 | Largest output during wake-up, after 20 µs of power-down and from the operating point in power-down, against its settled value, codes 0 and 63 (wake_peak) | ≤ 2 | 1.077 | 1.118 | 1.272 | ratio | extracted core, distribution and start-up | A |
 | the wake from the operating point in power-down starts there: pd is high, engage is below 0.1 V, vgp is within 0.1 V of VDD and every output carries less than 0.1 uA until pd falls, codes 0 and 63 (wake_op_start) | ≥ 1 | 1 | 1 | 1 |  | extracted core, distribution and start-up | A |
 | Wake-up after a 200 ns or 2 µs pd pulse, or with pd held high through the supply ramp, code 0 (pd_modes_t99) | ≤ 20 | 3.712 | 5.069 | 6.564 | µs | extracted core, distribution and start-up | A |
-| Line sensitivity at 1 kHz, vdd alone, code 32 (line_1khz) | ≤ 2 | 0.2594 | 0.302 | 1.879 | %/V | extracted core, distribution and start-up | A |
+| Worst output's change over 10 µA for a 1 kHz signal on vdd, at code 32 (line_1khz) | ≤ 2 | 0.2594 | 0.302 | 1.879 | %/V | extracted core, distribution and start-up | A |
 
 Run A: signoff run signoff/megref.toml on commit d491abc (`build/runs/megref`).
 Run B: signoff run signoff/megref_core.toml on commit d491abc (`build/runs/megref_core`).
@@ -202,11 +206,17 @@ missing from these figures.
 
 Supply rejection is the relative change of an output over the relative change of vdd, given as
 −20 log10 of that ratio, so a larger figure rejects more. The table gives the worst of the four
-outputs. It falls by 20 dB a decade from about 1 kHz and is below 0 dB between about 300 kHz and
-1.5 MHz at every corner: a ripple there moves the outputs by a larger share than it moves vdd. Filter
-vdd for megref if the radio's supply carries ripple in that band. At 1 kHz the worst output's change
-is held to the line row's 2 %/V by the row line_1khz. The specification sets no noise or rejection
-limit, so no other figure here gates the sign-off.
+outputs. It falls by 20 dB a decade from about 1 kHz. It is below 0 dB from about 300 kHz to 1.5 MHz
+and again from a few megahertz upward (Figure 8, which ends at 10 MHz, the end of the psrr bench's
+sweep; at ss_cold the second band starts at about 6 MHz, inside it), so a ripple there moves the
+outputs by a larger share than it moves vdd. Filter vdd for megref if the radio's supply carries ripple
+above about 300 kHz.
+
+The row line_1khz gives the worst output's change over 10 µA for a 1 kHz signal on vdd at code 32
+alone, so at ss_cold it reads an untrimmed part, whose outputs carry less than 10 µA. At a trimmed
+part's code the change at 1 kHz and below exceeds 2 %/V at ss_cold near 1.62 V, in the sourced
+outputs, while the change over the whole supply range stays within the line row. The specification
+sets no noise or rejection limit, so no other figure here gates the sign-off.
 
 <!-- BEGIN noise: written by tools/plot_datasheet.py; edit the script, not this block -->
 | Corner | isrc0 at 10 Hz (pA/√Hz) | 1 kHz | 100 kHz | rms, 10 Hz to 1 MHz (%) | isnk0 at 10 Hz (pA/√Hz) | 1 kHz | 100 kHz | rms, 10 Hz to 1 MHz (%) | Rejection at 1 kHz (dB) | 100 kHz (dB) | 1 MHz (dB) | Source | Run |

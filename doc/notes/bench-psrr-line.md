@@ -27,8 +27,9 @@ At ss_cold the sources' current is not linear in vdd. isrc0 rises by 1.8 nA over
 above 1.62 V and by 12.9 nA up to 1.98 V, and a first hand run on the same circuit put it within
 1 nA of its 1.98 V value from 1.8 V up. The slope at 1.62 V is therefore five times the secant over
 the range. The line row judges the secant and passes with 0.36 %/V, while the local slope at the bottom
-of the supply range is 1.8 %/V, within the row's 2 %/V by about 10 %. The row line_1khz holds that
-slope, read at 1 kHz, to the same 2 %/V.
+of the supply range is 1.8 %/V, within the row's 2 %/V by about 10 %. The row line_1khz reads that
+slope at 1 kHz at code 32 alone, where ss_cold is untrimmed, so it does not hold a trimmed part's
+slope to 2 %/V.
 
 At ff_hot the three figures agree within 7 %.
 
